@@ -1,17 +1,19 @@
 // ---------------------------------------------------------------------------
-// trim_search.sv           successive-approximation frequency trim search
+// trim_search.sv           range select and successive-approximation trim
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module trim_search #(
-    parameter int WINDOW = 512,
-    parameter int TARGET = 2048
+    parameter int         WINDOW = 512,
+    parameter int         TARGET = 2048,
+    parameter logic [5:0] PROBE  = 6'd63
 ) (
     input  logic       REF_CLK,
     input  logic       OSC_CLK,
     input  logic       RST_N,
     input  logic       START,
+    output logic       COARSE,
     output logic [5:0] TRIM,
     output logic       DONE
 );
@@ -26,6 +28,7 @@ module trim_search #(
     typedef enum logic [2:0] {
         IDLE,
         ALIGN,
+        RANGE,
         SEARCH,
         MEASURE_CODE,
         MEASURE_UPPER,
@@ -121,20 +124,26 @@ module trim_search #(
     logic [COUNT_BITS-1:0] code_count;
     logic [COUNT_BITS-1:0] code_distance;
     logic [COUNT_BITS-1:0] upper_distance;
+    logic                  too_fast;
     logic [5:0]            decided;
+    logic                  last_bit;
+    logic                  load_trim;
+    logic [5:0]            next_trim;
+    logic                  load_coarse;
+    logic                  next_coarse;
 
-    assign decided        = (count > TARGET_COUNT) ? TRIM : (TRIM & ~probe);
+    assign too_fast       = count > TARGET_COUNT;
+    assign decided        = too_fast ? TRIM : (TRIM & ~probe);
+    assign last_bit       = probe[0];
     assign code_distance  = (code_count > TARGET_COUNT) ? code_count - TARGET_COUNT
                                                         : TARGET_COUNT - code_count;
-    assign upper_distance = (count > TARGET_COUNT) ? count - TARGET_COUNT
-                                                   : TARGET_COUNT - count;
+    assign upper_distance = too_fast ? count - TARGET_COUNT : TARGET_COUNT - count;
 
     always_ff @(posedge OSC_CLK or negedge osc_rst_n) begin
         if (!osc_rst_n) begin
             state      <= IDLE;
             probe      <= 6'b000000;
             code_count <= '0;
-            TRIM       <= 6'd0;
             DONE       <= 1'b0;
         end else begin
             case (state)
@@ -147,23 +156,22 @@ module trim_search #(
 
                 // discard the partial window
                 ALIGN: begin
+                    if (window_edge) state <= RANGE;
+                end
+
+                // slow range if the fast range is still too fast at the probe
+                RANGE: begin
                     if (window_edge) begin
                         state <= SEARCH;
                         probe <= 6'b100000;
-                        TRIM  <= 6'b100000;
                     end
                 end
 
                 // keep a bit while the oscillator is still too fast
                 SEARCH: begin
                     if (window_edge) begin
-                        if (probe[0]) begin
-                            state <= MEASURE_CODE;
-                            TRIM  <= decided;
-                        end else begin
-                            probe <= probe >> 1;
-                            TRIM  <= decided | (probe >> 1);
-                        end
+                        if (last_bit) state <= MEASURE_CODE;
+                        else          probe <= probe >> 1;
                     end
                 end
 
@@ -175,22 +183,81 @@ module trim_search #(
                             DONE  <= 1'b1;
                         end else begin
                             state <= MEASURE_UPPER;
-                            TRIM  <= TRIM + 6'd1;
                         end
                     end
                 end
 
-                // ties go to the lower code
                 MEASURE_UPPER: begin
                     if (window_edge) begin
                         state <= FINISHED;
                         DONE  <= 1'b1;
-                        if (upper_distance >= code_distance) TRIM <= TRIM - 6'd1;
                     end
                 end
 
                 default: state <= IDLE;
             endcase
+        end
+    end
+
+    // =======================================================================
+    // Oscillator domain: trim and range outputs
+    // =======================================================================
+
+    always_comb begin
+        load_trim   = 1'b0;
+        next_trim   = TRIM;
+        load_coarse = 1'b0;
+        next_coarse = COARSE;
+
+        if (window_edge) begin
+            case (state)
+                ALIGN: begin
+                    load_trim   = 1'b1;
+                    next_trim   = PROBE;
+                    load_coarse = 1'b1;
+                    next_coarse = 1'b0;
+                end
+
+                RANGE: begin
+                    load_trim   = 1'b1;
+                    next_trim   = 6'b100000;
+                    load_coarse = 1'b1;
+                    next_coarse = too_fast;
+                end
+
+                SEARCH: begin
+                    load_trim = 1'b1;
+                    next_trim = last_bit ? decided : decided | (probe >> 1);
+                end
+
+                MEASURE_CODE: begin
+                    load_trim = TRIM != 6'd63;
+                    next_trim = TRIM + 6'd1;
+                end
+
+                // ties go to the lower code
+                MEASURE_UPPER: begin
+                    load_trim = upper_distance >= code_distance;
+                    next_trim = TRIM - 6'd1;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // TRIM and COARSE have no asynchronous reset. A bank or coarse plate
+    // released near the top of the ramp is pushed below ground when the
+    // ramp falls and turns its switch on in reverse, so the reset clears
+    // them on OSC_CLK rise (the bottom of the ramp) while it holds. They are
+    // known from the first OSC_CLK edge of a reset.
+    always_ff @(posedge OSC_CLK) begin
+        if (!osc_rst_n) begin
+            TRIM   <= 6'd0;
+            COARSE <= 1'b0;
+        end else begin
+            if (load_trim)   TRIM   <= next_trim;
+            if (load_coarse) COARSE <= next_coarse;
         end
     end
 

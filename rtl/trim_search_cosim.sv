@@ -8,10 +8,11 @@
 // first node in each bracket list of the instance is the vector's MSB.
 module trim_search_cosim (
     input  logic [3:0] inputs,   // REF_CLK OSC_CLK RST_N START
-    output logic [6:0] outputs   // DONE TRIM[5:0]
+    output logic [7:0] outputs   // DONE COARSE TRIM[5:0]
 );
 
     logic [5:0] trim;
+    logic       coarse;
     logic       done;
 
     trim_search #(.WINDOW(4), .TARGET(16)) search (
@@ -19,10 +20,11 @@ module trim_search_cosim (
         .OSC_CLK (inputs[2]),
         .RST_N   (inputs[1]),
         .START   (inputs[0]),
+        .COARSE  (coarse),
         .TRIM    (trim),
         .DONE    (done)
     );
 
-    assign outputs = {done, trim};
+    assign outputs = {done, coarse, trim};
 
 endmodule

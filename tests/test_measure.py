@@ -278,3 +278,18 @@ def test_half_step_needs_a_bracket():
     result = measure.bisect_trim(linear_table(5.0e6, 4.1e6))
     with pytest.raises(measure.MeasureError):
         measure.half_step_pct(result)
+
+
+# ---------------------------------------------------------------------------
+# Range rule
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("probe, expected", [(4.01e6, 1), (3.99e6, 0), (4.0e6, 0)])
+def test_slow_range_when_probe_runs_fast(probe, expected):
+    assert measure.slow_range(probe, 4.0e6) == expected
+
+
+@pytest.mark.parametrize("probe", [0.0, -4.1e6, float("nan")])
+def test_slow_range_refuses_a_bad_probe(probe):
+    with pytest.raises(MeasureError):
+        measure.slow_range(probe)

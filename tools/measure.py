@@ -179,6 +179,15 @@ def error_pct(value, reference):
 # Trim search
 # ---------------------------------------------------------------------------
 
+def slow_range(probe_freq, target=4.0e6):
+    """The search's range rule: 1 (slow range) when the oscillator at the
+    probe code of the fast range still runs above the target, else 0. A count
+    equal to the target keeps the fast range."""
+    if not np.isfinite(probe_freq) or probe_freq <= 0:
+        raise MeasureError(f"probe frequency {probe_freq!r} is not a positive number")
+    return int(probe_freq > target)
+
+
 @dataclass
 class TrimResult:
     code:     int

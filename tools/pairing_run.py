@@ -15,6 +15,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from netlist import NetlistError, kit_cells
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "weyro.toml"
 
@@ -89,13 +91,21 @@ def cell_text(cells, pattern, root=ROOT):
     return "\n".join(parts)
 
 
+def absolute_include(line, root=ROOT):
+    """A deck's .include of a project file, made absolute for a run folder."""
+    match = re.match(r"^(\s*\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
+    if not match or Path(match.group(2)).is_absolute():
+        return line
+    return match.group(1) + str(root / match.group(2))
+
+
 def compose(deck_text, head, vdd):
     # Title line first, then the header, and vdd again at the end so that a
     # deck's own default cannot win.
     lines = deck_text.splitlines()
     if not lines:
         raise PairingError("deck is empty")
-    body = [line for line in lines[1:]
+    body = [absolute_include(line) for line in lines[1:]
             if not line.strip().lower().startswith(".lib")
             and line.strip().lower() != ".end"]
     return "\n".join([lines[0], head.rstrip()] + body
@@ -135,7 +145,12 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
     folder = (ROOT / "build" / "pairings" / deck.stem
               / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cell_text(cells or listed, pattern))
+    netlist = cell_text(cells or listed, pattern)
+    sources = [netlist, deck.read_text()]
+    included = [ROOT / line.split()[1] for line in deck.read_text().splitlines()
+                if line.strip().lower().startswith(".include") and len(line.split()) == 2]
+    sources += [path.read_text() for path in included if path.is_file()]
+    (folder / "cells.spice").write_text(netlist + "\n" + kit_cells(sources))
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
@@ -167,7 +182,7 @@ def main(argv=None):
     try:
         found = run(args.deck, args.process, args.res, args.cap, args.vdd,
                     args.temp, args.cells)
-    except (PairingError, OSError) as problem:
+    except (PairingError, NetlistError, OSError) as problem:
         print(f"pairing_run: {problem}", file=sys.stderr)
         return 1
     if not found:

@@ -12,14 +12,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
+from netlist import NetlistError, kit_cells
 
 TARGET_HZ    = 4.0e6
+PROBE        = 63
 TRIM_TEMP    = 27
 TRIM_VDD     = 1.8
 TEMPERATURES = (-40, 0, 85, 125)
 SUPPLIES     = (1.62, 1.98)
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FAILURES  = re.compile(r"^\s*error.*$|^.*simulation\(s\) aborted.*$|^.*timestep too small.*$",
                        re.IGNORECASE | re.MULTILINE)
 
@@ -66,30 +67,6 @@ def conditioned_header(text, temp, vdd):
     return text
 
 
-def kit_cells(sources):
-    """Subcircuits of the kit's standard cells that the sources use and do not
-    define, copied from the kit's netlist."""
-    text = "\n".join(sources)
-    used = {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text, re.IGNORECASE)}
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
-    wanted = used - defined
-    if not wanted:
-        return ""
-
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    if not library.is_file():
-        raise BenchError(f"{library}: kit standard cells not found")
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", library.read_text(),
-                             flags=re.IGNORECASE | re.MULTILINE | re.DOTALL):
-        if match.group(1).lower() in wanted:
-            found[match.group(1).lower()] = match.group(0)
-    missing = wanted - set(found)
-    if missing:
-        raise BenchError(f"kit standard cells not in {library}: {', '.join(sorted(missing))}")
-    return "\n\n".join(found[name] for name in sorted(found)) + "\n"
-
-
 # ---------------------------------------------------------------------------
 # One transient run
 # ---------------------------------------------------------------------------
@@ -113,9 +90,9 @@ class Bench:
             self.cells = self.folder / "kit_cells.spice"
             self.cells.write_text(cells)
 
-    def deck(self, code, temp, vdd):
+    def deck(self, coarse, code, temp, vdd):
         options = self.options
-        lines = [f"* weyro trimmed bench, code {code} at {temp} C and {vdd} V",
+        lines = [f"* weyro trimmed bench, range {coarse} code {code} at {temp} C and {vdd} V",
                  ".include header.spice",
                  f".include {self.netlist}"]
         if self.cells:
@@ -123,9 +100,11 @@ class Bench:
         lines += [f".include {self.top}",
                   "",
                   f".param code={code}",
+                  f".param coarse={coarse}",
                   "vsupply vdd 0 {vdd}",
                   "vbench vddb 0 {vdd}",
                   ".options method=gear",
+                  ".ic v(xdut.ramp)=0.2",
                   f".include {self.harness}",
                   "",
                   ".control",
@@ -139,12 +118,12 @@ class Bench:
                   ""]
         return "\n".join(lines)
 
-    def frequency(self, code, temp, vdd):
+    def frequency(self, coarse, code, temp, vdd):
         options = self.options
-        run = self.folder / f"code{code:02d}_{temp}C_{vdd}V"
+        run = self.folder / f"range{coarse}_code{code:02d}_{temp}C_{vdd}V"
         run.mkdir(parents=True, exist_ok=True)
         (run / "header.spice").write_text(conditioned_header(self.header, temp, vdd))
-        (run / "trimmed.spice").write_text(self.deck(code, temp, vdd))
+        (run / "trimmed.spice").write_text(self.deck(coarse, code, temp, vdd))
         waveform = run / "clock.txt"
         waveform.unlink(missing_ok=True)
 
@@ -192,13 +171,24 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}", file=sys.stderr)
 
-    trim = measure.bisect_trim(lambda code: bench.frequency(code, TRIM_TEMP, TRIM_VDD), TARGET_HZ)
+    # range by the search's own rule, then the fine code on the transistors
+    probe = bench.frequency(0, PROBE, TRIM_TEMP, TRIM_VDD)
+    coarse = measure.slow_range(probe, TARGET_HZ)
+    known = {PROBE: probe} if coarse == 0 else {}
+
+    def fine(code):
+        if code not in known:
+            known[code] = bench.frequency(coarse, code, TRIM_TEMP, TRIM_VDD)
+        return known[code]
+
+    trim = measure.bisect_trim(fine, TARGET_HZ)
     if not trim.in_range:
-        print(f"warning: 4.000 MHz lies outside codes 0 to 63, code {trim.code} kept", file=sys.stderr)
+        print(f"warning: 4.000 MHz lies outside codes 0 to 63 of range {coarse}, "
+              f"code {trim.code} kept", file=sys.stderr)
 
     conditions = [(temp, TRIM_VDD) for temp in TEMPERATURES] + [(TRIM_TEMP, vdd) for vdd in SUPPLIES]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = [pool.submit(bench.frequency, trim.code, temp, vdd) for temp, vdd in conditions]
+        futures = [pool.submit(bench.frequency, coarse, trim.code, temp, vdd) for temp, vdd in conditions]
         errors = []
         results = {}
         for condition, future in zip(conditions, futures):
@@ -210,12 +200,15 @@ def main():
         raise BenchError("; ".join(errors))
 
     with open(bench.folder / "trimmed.csv", "w") as table:
-        table.write("code,temp_c,vdd_v,freq_hz\n")
+        table.write("coarse,code,temp_c,vdd_v,freq_hz\n")
+        table.write(f"0,{PROBE},{TRIM_TEMP},{TRIM_VDD},{probe:.6e}\n")
         for code, freq in trim.calls:
-            table.write(f"{code},{TRIM_TEMP},{TRIM_VDD},{freq:.6e}\n")
+            table.write(f"{coarse},{code},{TRIM_TEMP},{TRIM_VDD},{freq:.6e}\n")
         for (temp, vdd), freq in results.items():
-            table.write(f"{trim.code},{temp},{vdd},{freq:.6e}\n")
+            table.write(f"{coarse},{trim.code},{temp},{vdd},{freq:.6e}\n")
 
+    print(f"probe_mhz = {probe / 1e6:.5f}")
+    print(f"coarse = {coarse}")
     print(f"code = {trim.code}")
     print(f"freq_mhz = {trim.freq / 1e6:.5f}")
     print(f"freq_error_pct = {measure.error_pct(trim.freq, TARGET_HZ):.4f}")
@@ -230,6 +223,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, OSError) as error:
+    except (BenchError, NetlistError, measure.MeasureError, OSError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         sys.exit(1)
