@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/weyro.toml
 CORNER  ?= tt
 
-.PHONY: all rtl osc test trim-rate review signoff pending check clean
+.PHONY: all deps rtl osc test trim-rate review crossings signoff pending check clean
 
 all: rtl
 
@@ -41,7 +41,11 @@ trim-rate: build/rtl/tb_trim_rate.vvp build/rtl/tb_trim_rate_full.vvp
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-test: trim-rate
+# Python packages that the tools and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+
+test: deps trim-rate
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------------------
@@ -49,15 +53,42 @@ test: trim-rate
 # ---------------------------------------------------------------------------
 
 review: trim-rate
-	signoff sim $(CONFIG) cmp_delay --corner tt
-	signoff sim $(CONFIG) cmp_delay --corner ss_cold
-	signoff sim $(CONFIG) cmp_delay --corner ff_hot
+	signoff sim $(CONFIG) cmp_delay
+	signoff sim $(CONFIG) bias_op
+	signoff sim $(CONFIG) bias_op --corner tt --at vdd=1.62
+	for process in tt ss ff; do for passives in high low; do \
+	    $(PYTHON) tools/pairing_run.py benches/bias_op.sp --process $$process \
+	        --res $$passives --cap $$passives || exit 1; \
+	done; done
+
+# block benches at the corner crossings and range at the six pairings
+crossings: deps
+	mkdir -p build/crossings
+	$(PYTHON) tools/crossings.py --jobs 4 | tee build/crossings/results.txt
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-picture
+
+# the core's GDS, always redrawn because a planted fault edits the script
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	    { echo "layout: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -65,8 +96,10 @@ pending:
 	@cat signoff/pending
 
 # the README's test command
-check: rtl test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+check: rtl test layout
+	status=0; \
+	for config in signoff/core.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

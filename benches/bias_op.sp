@@ -17,15 +17,15 @@ xth     VDD  0    PB   VL VH thresholds
 * other PB loads
 * ---------------------------------------------------------------------------
 * charge copy held at mid-ramp, measured for I/dV
-xic1    ICP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xic2    ICP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xic1    ICP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xic2    ICP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 vic     ICP  0    0.6
 
 * sink reference and comparator tails
-xld1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xld2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xld3    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xld4    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xld1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xld2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xld3    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xld4    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 vld     LDP  0    0.6
 
 .control

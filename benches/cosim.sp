@@ -87,6 +87,11 @@ xtrim_bc midc   0 0 vddb vddb coarse sky130_fd_sc_hd__inv_1
 .csparam t_from = {t_done + t_settle}
 .csparam t_end  = {t_stop - 10n}
 
+* The operating point can settle on the balanced point of cmp_low with the
+* latch half way, where a noiseless transient may stay, so the ramp starts
+* below VL.
+.ic v(xdut.ramp)=0.2
+
 .tran 1n {t_stop}
 
 .control

@@ -27,14 +27,14 @@ vinj    INJ  0    dc 0 ac 1
 xth     VDD  0    PB   VL VH thresholds
 
 * ramp source and sink reference, four units
-xrp1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrp2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrp3    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xrp4    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xrp1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xrp2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xrp3    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xrp4    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * comparator tails, two units
-xcp1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xcp2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xcp1    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xcp2    LDP  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 vld     LDP  0    0.6
 
 .control

@@ -6,8 +6,14 @@ osc: whole circuit at code 32, frequency and supply current
 .include benches/harness.inc
 
 .param code = 32
+.param coarse = 0
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
+
+* The operating point can settle on the balanced point of cmp_low with the
+* latch half way, where a noiseless transient may stay, so the ramp starts
+* below VL.
+.ic v(xdut.ramp)=0.2
 
 .options method=gear
 .tran 1n 10u

@@ -1,13 +1,19 @@
-range: whole circuit at codes 0 and 63, margins against 4.000 MHz
+range: whole circuit at code 0 of the fast range and code 63 of the slow range
 * ---------------------------------------------------------------------------
 * range.sp                 untrimmed range of the trim bank
 * ---------------------------------------------------------------------------
 .include cells/weyro.spice
 .include benches/harness.inc
 
-.param code = 0
+.param code   = 0
+.param coarse = 0
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
+
+* The operating point can settle on the balanced point of cmp_low with the
+* latch half way, where a noiseless transient may stay, so the ramp starts
+* below VL.
+.ic v(xdut.ramp)=0.2
 
 .options method=gear
 .tran 1n 12u
@@ -15,8 +21,9 @@ vbench  vddb 0 {vdd}
 
 .control
 
-* code 0, fastest
+* fast range, code 0
 alterparam code = 0
+alterparam coarse = 0
 reset
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -25,8 +32,9 @@ meas tran t_last  when v(clk)=$&half rise=21 td=4u
 let freq_mhz = 20 / (t_last - t_first) / 1e6
 set freq_code0_mhz = $&freq_mhz
 
-* code 63, slowest
+* slow range, code 63
 alterparam code = 63
+alterparam coarse = 1
 reset
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2

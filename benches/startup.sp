@@ -6,6 +6,7 @@ startup: whole circuit from a dead supply, fast and slow ramps
 .include benches/harness.inc
 
 .param code  = 32
+.param coarse = 0
 .param tramp = 10n
 vsupply vdd  0 pwl(0 0 {tramp} {vdd})
 vbench  vddb 0 pwl(0 0 {tramp} {vdd})

@@ -3,37 +3,70 @@
 * ---------------------------------------------------------------------------
 .subckt cmp_low VDD VSS PB RAMP VL LOWN
 
-* tail, two mirror units (10 uA)
-xtail1  TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xtail2  TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* ---------------------------------------------------------------------------
+* tail
+* ---------------------------------------------------------------------------
+* 1.5 mirror units (7.5 uA), same 10 um length as the PB diode
+* The drain keeps 0.4 V of Vsd at ss_cold and the hold below stills it, so
+* the only PB-gated device here stays in saturation.
+xtail   TAIL  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=15   l=10  ad=4.35  as=4.35  pd=30.58 ps=30.58
 
-* input pair, 16 um2 each for about 3 mV of offset, weak inversion
-* The lvt pfet has a mismatch coefficient near 10 mV.um in the kit, so the
-* pair needs this area. Two fingers share the drain to keep D2 light.
-xin_l   D1   VL   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-xin_r   D2   RAMP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+* tail hold, about 0.5 pF
+* TAIL is held while the ramp device takes over, so the ramp device works
+* with its full gm for the first nanoseconds instead of half of it.
+xct     TAIL  VDD  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* mirror load, strong inversion, lvt to keep D1 below the pair's drain limit
-xld1    D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xld2    D2   D1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* ---------------------------------------------------------------------------
+* first stage
+* ---------------------------------------------------------------------------
+* input pair, 96 um2 each for 1.1 mV per device
+* The lvt pfet's mismatch coefficient is 10.9 mV.um in the kit. At L = 2 the
+* drain overlap on D2 is half that of a 96/1 pair.
+xin_l   D1    VL   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=2   nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xin_r   D2    RAMP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=2   nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* gain stage, nfet against two stacked mirror units (about 2.5 uA)
-* The stacked load lowers the trip point of the gain stage, so D2 has less
-* to climb from its resting level near VSS.
-xcs     OUT1 D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xcsld1  LS   PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xcsld2  OUT1 PB   LS   VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* mirror load, regular nfet 3/4 for 0.55 mV per device
+xld1    D1    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
+xld2    D2    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* clamp
+* While the ramp sits above VL, xcl2 feeds the mirror's demand on D2 from
+* TAIL, so D2 rests about 0.15 V below its trip level instead of at VSS, and
+* xin_l keeps its balanced current. xcl1 and xcl2 are a matched pair, so at
+* the trip each carries the same 60 nA into its side and adds no offset.
+xcl1    CG    CG   D1   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xcl2    TAIL  CG   D2   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xcg     CG    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ---------------------------------------------------------------------------
+* gain stage
+* ---------------------------------------------------------------------------
+* The load current is set by a replica of one gain device biased from D1, the
+* first stage's balanced level. The stage then trips where D2 equals D1 at
+* every corner and temperature, and its rail-to-rail load hangs on the local
+* diode PR rather than on PB.
+xrep    PR    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xpr     PR    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* three replica units, about 0.7 uA each at balance
+* The loads are 3.4 um2 each because the first stage's gain at the trip is
+* near 10, which leaves their mismatch at 0.6 mV on the input.
+xcs1    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs2    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs3    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcsld1  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
+xcsld2  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
+xcsld3  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * output buffer, low while RAMP < VL
-* The ramp sits on the D2 side, so the falling ramp turns the gain stage on
-* and the timing edge is pulled by the nfet rather than by its weak load.
-xb_p    OUT2 OUT1 VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb_n    OUT2 OUT1 VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xo_p    LOWN OUT2 VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xo_n    LOWN OUT2 VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xb_p    OUT2  OUT1 VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xb_n    OUT2  OUT1 VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo_p    LOWN  OUT2 VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xo_n    LOWN  OUT2 VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
-cw_d2   D2   VSS 2f
-cw_out1 OUT1 VSS 3f
-cw_out  LOWN VSS 3f
+cw_d1   D1    VSS 2f
+cw_d2   D2    VSS 2f
+cw_out1 OUT1  VSS 3f
+cw_out  LOWN  VSS 3f
 .ends cmp_low

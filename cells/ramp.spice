@@ -7,21 +7,21 @@
 xinv_p  UPB UP  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n  UPB UP  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* charge source, two mirror units for IC = IB
-xsrc1   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsrc2   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* charge source, two 10/10 mirror units for IC = IB
+xsrc1   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xsrc2   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * charge steering, dump to ground keeps the source in saturation between phases
 xchg    RAMP UPB SRC VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdumpp  VSS  UP  SRC VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink reference, one unit into an nfet diode, sink of two diode copies
-* The 1:2 step saves a unit of supply current. 4/4 nfets match to about 0.9 %
-* and the sink holds saturation down to 0.3 V at ss_cold.
-xref1   NREF PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xdiode  NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsink1  SNK  NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsink2  SNK  NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The 1:2 step saves a unit of supply current. 10/10 nfets keep the ID/IC
+* sigma near 0.4%, and the sink holds saturation down to 0.3 V at ss_cold.
+xref1   NREF PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdiode  NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink1  SNK  NREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink2  SNK  NREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * discharge steering, dump from the supply
 xdis    RAMP UPB SNK VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

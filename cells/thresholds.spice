@@ -3,9 +3,18 @@
 * ---------------------------------------------------------------------------
 .subckt thresholds VDD VSS PB VL VH
 
-* mirror legs, one unit each
-xleg_l  VL   PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xleg_h  VH   PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* mirror legs, one 10/10 unit each
+* dV is the difference of the two legs, which multiplies their mismatch by
+* about 2.2, so each copy is 100 um2 for a current sigma near 0.35%.
+xleg_l  VL   PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xleg_h  VH   PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
+
+* hold capacitors against the comparators' gate kick
+* Each input pair pushes a few fC into its threshold at every trip. About
+* 2.5 pF on VL and 1.3 pF on VH keep that near 1 mV, and settle in 0.2 us.
+xch_l1  VL   VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xch_l2  VL   VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xch_h   VH   VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * ---------------------------------------------------------------------------
 * low leg, generic-rich

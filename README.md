@@ -75,8 +75,10 @@ pending list):
 
     make check
 
-`make review` runs the comparator delay bench at the three corners and the
-trim search at oscillator rates of 2.9 to 8.5 MHz in Icarus.
+`make review` runs the design review's own checks outside CI: the comparator
+delays and offsets and the bias operating point at the three corners, the bias
+at tt and 1.62 V, dV at the six pairings of process and passives, and the trim
+search at oscillator rates of 2.9 to 8.5 MHz in Icarus.
 
 ## Layout of the repository
 
