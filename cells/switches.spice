@@ -26,14 +26,14 @@ xsw5     B5 G5 VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  p
 xswc     BC GC VSS VSS sky130_fd_pr__nfet_01v8 w=29.5 l=0.15 ad=8.555 as=8.555 pd=59.58 ps=59.58
 
 * estimated wire loads, array port to switch
-* The switches abut the array's port edge, so each route is under 10 um of
-* met2. A fixed load on an off bit's node weakens that bit by about the
-* load, which matters most for the LSB.
-cw_b0    B0 VSS 0.5f
-cw_b1    B1 VSS 0.5f
-cw_b2    B2 VSS 0.5f
-cw_b3    B3 VSS 0.5f
+* An off bit loses about its fixed load from its step, so each route is
+* drawn at a width in proportion to its unit count, 0.05 fF a unit, which
+* keeps the bits binary. Equal routes would weaken the LSB by 3%.
+cw_b0    B0 VSS 0.05f
+cw_b1    B1 VSS 0.1f
+cw_b2    B2 VSS 0.2f
+cw_b3    B3 VSS 0.4f
 cw_b4    B4 VSS 0.8f
-cw_b5    B5 VSS 1f
-cw_bc    BC VSS 1.5f
+cw_b5    B5 VSS 1.6f
+cw_bc    BC VSS 2.95f
 .ends switches

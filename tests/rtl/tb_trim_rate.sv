@@ -13,15 +13,17 @@ module tb_trim_rate #(
     // =======================================================================
     // Oscillator model
     // =======================================================================
-    // T = a*C + b with C in bank units. An off unit still adds a small share
-    // through its switch, and the loop delays are about 8% of the period.
+    // T = a*C + b with C in bank units. An off unit still adds about 13% of a
+    // unit through its floating plate, and the loop delays are about 20% of
+    // the period. The figures follow the bank and range benches at tt on the
+    // extracted core (5.04 MHz at fast code 0, 14.1 fF a step).
 
-    localparam real N_TIMING  = 124.0;
-    localparam real N_COARSE  = 52.0;
+    localparam real N_TIMING  = 116.0;
+    localparam real N_COARSE  = 59.0;
     localparam real WIRING    = 1.0;
-    localparam real RESIDUAL  = 0.03;
-    localparam real UNIT_NS   = 1.38;
-    localparam real DELAY_NS  = 20.0;
+    localparam real RESIDUAL  = 0.13;
+    localparam real UNIT_NS   = 1.19;
+    localparam real DELAY_NS  = 40.0;
     localparam real REF_MHZ   = 1.0;
     localparam real GOAL_MHZ  = REF_MHZ * TARGET / WINDOW;
     localparam real QUANTUM   = 100.0 / TARGET;
@@ -137,12 +139,13 @@ module tb_trim_rate #(
     endfunction
 
     // A fine count must find the nearer code, short of two counts. A coarse
-    // count is allowed one count of quantisation plus the local step.
+    // count is allowed two counts plus the local step, because each window
+    // can read one count off and the last two windows both decide the code.
     function automatic real allowed_pct(input bit range, input int ideal);
         real step;
         step = local_step_pct(range, ideal);
         if (QUANTUM < step / 4.0) return $abs(error_pct(range, ideal)) + 2.0 * QUANTUM;
-        return $abs(error_pct(range, ideal)) + QUANTUM + step;
+        return $abs(error_pct(range, ideal)) + 2.0 * QUANTUM + step;
     endfunction
 
     task automatic wait_osc_rises(input int count);

@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* bank_linear.spice        ideal binary bank, 10 fF units on 1 pF
+* ---------------------------------------------------------------------------
+* Coarse capacitor of 50 units.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+ctiming  RAMP VSS 1p
+cb0      RAMP B0  10f
+cb1      RAMP B1  20f
+cb2      RAMP B2  40f
+cb3      RAMP B3  80f
+cb4      RAMP B4  160f
+cb5      RAMP B5  320f
+ccoarse  RAMP BC  500f
+.ends core

@@ -1,0 +1,17 @@
+* ---------------------------------------------------------------------------
+* bank_slow_dip.spice      bit 5 coupled to the coarse node
+* ---------------------------------------------------------------------------
+* With BC grounded, an open bit 5 keeps 18.8 fF, so its step of 301 fF
+* falls below the 310 fF of bits 0 to 4 and code 32 is lower than code
+* 31 in the slow range only.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+ctiming  RAMP VSS 1p
+cb0      RAMP B0  10f
+cb1      RAMP B1  20f
+cb2      RAMP B2  40f
+cb3      RAMP B3  80f
+cb4      RAMP B4  160f
+cb5      RAMP B5  320f
+ccoarse  RAMP BC  500f
+cx       B5   BC  20f
+.ends core

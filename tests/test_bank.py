@@ -1,0 +1,154 @@
+# ---------------------------------------------------------------------------
+# test_bank.py             known-answer tests of the bank sweep
+# ---------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SWEEP = ROOT / "benches" / "bank_sweep.inc"
+
+# Inverting sources and level-1 switches without junctions stand in for the
+# kit inverters and nfet switches of the bench, so that a case's
+# capacitances give the figures exactly. ngspice's own switch element keeps
+# its initial off state through an operating point, so it can't serve here.
+HARNESS = """bank harness: plain switches around a synthetic core
+.include {core}
+vbench vddb 0 1.8
+vtin0 tin0 0 0
+vtin1 tin1 0 0
+vtin2 tin2 0 0
+vtin3 tin3 0 0
+vtin4 tin4 0 0
+vtin5 tin5 0 0
+vtinc tinc 0 0
+e0 g0 0 vddb tin0 1
+e1 g1 0 vddb tin1 1
+e2 g2 0 vddb tin2 1
+e3 g3 0 vddb tin3 1
+e4 g4 0 vddb tin4 1
+e5 g5 0 vddb tin5 1
+ec gc 0 vddb tinc 1
+.model switch nmos level=1 vto=0.5 kp=1e-4
+m0 b0 g0 0 0 switch w=1000u l=1u
+m1 b1 g1 0 0 switch w=1000u l=1u
+m2 b2 g2 0 0 switch w=1000u l=1u
+m3 b3 g3 0 0 switch w=1000u l=1u
+m4 b4 g4 0 0 switch w=1000u l=1u
+m5 b5 g5 0 0 switch w=1000u l=1u
+mc bc gc 0 0 switch w=1000u l=1u
+xcore ramp 0 b0 b1 b2 b3 b4 b5 bc core
+vramp ramp 0 dc 0.6 ac 1
+xtiming timing 0 timing timing timing timing timing timing timing core
+vtiming timing 0 dc 0.6 ac 1
+.include {sweep}
+.end
+"""
+
+FIGURES = ["monotonic", "c_fast0_pf", "c_slow63_pf", "c_timing_pf", "step_max_fast_pct",
+           "step_min_fast_pct", "step_max_slow_pct", "step_min_slow_pct", "overlap_pct",
+           "step_mean_fast_ff", "step_mean_slow_ff", "step_high_fast_rel", "step_low_fast_rel",
+           "step_high_slow_rel", "step_low_slow_rel"]
+
+
+class SweepError(Exception):
+    pass
+
+
+def sweep(case, folder):
+    """Run the bank sweep on a core netlist from tests/cases and return its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = folder / "bank.sp"
+    deck.write_text(HARNESS.format(core=CASES / case, sweep=SWEEP))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                         text=True, timeout=120)
+    output = run.stdout + run.stderr
+    if run.returncode or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise SweepError(output[-2000:])
+
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE):
+        figures[name] = float(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise SweepError(f"missing {missing}")
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+def test_linear_bank(tmp_path):
+    figures = sweep("bank_linear.spice", tmp_path)
+    assert figures["monotonic"] == 1
+    assert figures["c_fast0_pf"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["c_slow63_pf"] == pytest.approx(2.13, rel=1e-3)
+    assert figures["c_timing_pf"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["step_max_fast_pct"] == pytest.approx(100 * 10 / 1000, rel=1e-3)
+    assert figures["step_min_fast_pct"] == pytest.approx(100 * 10 / 1620, rel=1e-3)
+    assert figures["step_max_slow_pct"] == pytest.approx(100 * 10 / 1500, rel=1e-3)
+    assert figures["step_min_slow_pct"] == pytest.approx(100 * 10 / 2120, rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (1630 / 1500 - 1), rel=1e-3)
+    assert figures["step_mean_fast_ff"] == pytest.approx(10, rel=1e-3)
+    assert figures["step_mean_slow_ff"] == pytest.approx(10, rel=1e-3)
+    for name in ["step_high_fast_rel", "step_low_fast_rel", "step_high_slow_rel", "step_low_slow_rel"]:
+        assert figures[name] == pytest.approx(1, rel=1e-3)
+
+
+def test_largest_step_late(tmp_path):
+    figures = sweep("bank_bit5_heavy.spice", tmp_path)
+    assert figures["monotonic"] == 1
+    assert figures["step_max_fast_pct"] == pytest.approx(100 * 170 / 1310, rel=1e-3)
+    assert figures["step_max_slow_pct"] == pytest.approx(100 * 170 / 1810, rel=1e-3)
+    assert figures["step_mean_fast_ff"] == pytest.approx(790 / 63, rel=1e-3)
+    assert figures["step_high_fast_rel"] == pytest.approx(170 / (790 / 63), rel=1e-3)
+    assert figures["step_high_slow_rel"] == pytest.approx(170 / (790 / 63), rel=1e-3)
+    assert figures["step_low_fast_rel"] == pytest.approx(10 / (790 / 63), rel=1e-3)
+
+
+def test_smallest_step_early(tmp_path):
+    figures = sweep("bank_bit5_light.spice", tmp_path)
+    assert figures["monotonic"] == 1
+    assert figures["step_min_fast_pct"] == pytest.approx(100 * 5 / 1310, rel=1e-3)
+    assert figures["step_min_slow_pct"] == pytest.approx(100 * 5 / 1810, rel=1e-3)
+    assert figures["step_low_fast_rel"] == pytest.approx(5 / (625 / 63), rel=1e-3)
+    assert figures["step_low_slow_rel"] == pytest.approx(5 / (625 / 63), rel=1e-3)
+    assert figures["step_high_fast_rel"] == pytest.approx(10 / (625 / 63), rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Banks that are not monotonic
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["bank_bit5_short.spice", "bank_bit0_double.spice"])
+def test_equal_codes(case, tmp_path):
+    assert sweep(case, tmp_path)["monotonic"] == 0
+
+
+@pytest.mark.parametrize("case", ["bank_fast_dip.spice", "bank_slow_dip.spice"])
+def test_dip_in_one_range(case, tmp_path):
+    figures = sweep(case, tmp_path)
+    assert figures["monotonic"] == 0
+    assert min(figures["step_min_fast_pct"], figures["step_min_slow_pct"]) < 0
+    assert max(figures["step_min_fast_pct"], figures["step_min_slow_pct"]) > 0
+
+
+# ---------------------------------------------------------------------------
+# Broken input
+# ---------------------------------------------------------------------------
+
+def test_missing_port(tmp_path):
+    with pytest.raises(SweepError):
+        sweep("bank_missing_port.spice", tmp_path)
+
+
+def test_missing_core(tmp_path):
+    with pytest.raises(SweepError):
+        sweep("bank_absent.spice", tmp_path)
