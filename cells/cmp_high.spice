@@ -4,19 +4,25 @@
 .subckt cmp_high VDD VSS PB RAMP VH HIGHN
 
 * ---------------------------------------------------------------------------
-* local bias
+* PTAT bias
 * ---------------------------------------------------------------------------
-* PB drives only xref, whose drain sits on the NB diode, so no PB-gated drain
-* swings. Half-width copy of the 10/10 unit for 1.25 uA.
-xref    NB    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2.5  l=10  ad=0.725 as=0.725 pd=5.58  ps=5.58
-xnb     NB    NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Same core as cmp_low, so the delay holds over temperature. PB drives only
+* xkick and xfl, whose drains sit on diodes, so no PB-gated drain swings.
+xkick   G1    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm1     G1    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xm2     PT    G1   S2   VSS sky130_fd_pr__nfet_01v8     w=16   l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
+xr      S2    VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+xpt     PT    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpc     G1    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* tail, five diode copies (6.25 uA), wide for Vdsat under 0.14 V at ss_cold
-xtail1  TAIL  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xtail2  TAIL  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xtail3  TAIL  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xtail4  TAIL  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xtail5  TAIL  NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* flat offset current
+* Do not widen xfl or narrow xkick, or the core can rest at zero.
+xfl     PT    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* tail, six copies of xm1 (5.6 uA at 27 C)
+* The kick rides on xm1, so this tail rises less with temperature than
+* cmp_low's, about 1.4 from -40 to 125 C.
+xtail   TAIL  G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=12   l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * tail hold, about 0.5 pF
 * TAIL is held while the ramp device takes over, so the ramp device works
@@ -38,11 +44,14 @@ xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=6   ad=0.87  as
 * While the ramp sits below VH, xcl2 takes the mirror's excess from D2 into
 * TAIL, so D2 rests about 0.2 V above its trip level instead of at VDD, and
 * xin_h keeps its balanced current. xcl1 and xcl2 are a matched pair, so at
-* the trip each carries the same 40 nA from its side and adds no offset. CG
-* collapses to VSS at ss_cold, where the clamp then rests 0.27 V above trip.
+* the trip each carries the same 50 nA from its side and adds no offset. CG
+* collapses to VSS at ss_cold and 1.62 V, where the clamp then rests about
+* 0.25 V above trip. Wells tied to the sources would keep CG up there, but
+* at ff and 125 C xcl1 then runs with 30 mV across it and the offset reaches
+* -3.5 mV.
 xcl1    CG    CG   D1   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcl2    TAIL  CG   D2   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xcg     CG    NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=16  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=16  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
 * gain stage

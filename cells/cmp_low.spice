@@ -4,12 +4,33 @@
 .subckt cmp_low VDD VSS PB RAMP VL LOWN
 
 * ---------------------------------------------------------------------------
+* PTAT bias
+* ---------------------------------------------------------------------------
+* Weak-inversion gm falls as 1/T at a fixed current, which stretched the loop
+* delay by a third from -40 to 125 C. This beta multiplier (1:8, 100 kohm)
+* gives about 0.9 uA at 27 C that rises with temperature, and xfl takes a
+* flat PB-derived 0.24 uA off its output to steepen the slope to about 1.7
+* from -40 to 125 C. Both parts scale with 1/R, so the slope stays between
+* 1.55 (ss) and 1.8 (ff).
+xkick   G1    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm1     G1    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xm2     PT    G1   S2   VSS sky130_fd_pr__nfet_01v8     w=16   l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
+xr      S2    VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+xpt     PT    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xpc     G1    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* flat offset current
+* The start-up kick into G1 must leave xm2 sinking more than xfl sources, or
+* the core rests at zero. On the kick alone xm2 sinks 1.4 to 2 times the
+* xfl current at tt, ss_cold and ff_hot, -40 and 125 C, so do not widen xfl
+* or narrow xkick.
+xfl     PT    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ---------------------------------------------------------------------------
 * tail
 * ---------------------------------------------------------------------------
-* 1.5 mirror units (7.5 uA), same 10 um length as the PB diode
-* The drain keeps 0.4 V of Vsd at ss_cold and the hold below stills it, so
-* the only PB-gated device here stays in saturation.
-xtail   TAIL  PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=15   l=10  ad=4.35  as=4.35  pd=30.58 ps=30.58
+* 11 copies of xpt, 7.1 uA at 27 C, 5.5 uA at -40 C, 9.2 uA at 125 C
+xtail   TAIL  PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=11   l=10  ad=3.19  as=3.19  pd=22.58 ps=22.58
 
 * tail hold, about 0.5 pF
 * TAIL is held while the ramp device takes over, so the ramp device works

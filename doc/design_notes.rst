@@ -130,3 +130,116 @@ charged in the core's sizing, and the drift stays within -1.4% and +1.8%
 The strong-inversion mirrors and the split bias head first took the macro to
 88.8 uA at tt (osc). One unit was taken out of the sink reference (1:2 nfet
 step) and one out of cmp_low's tail, which brought it to 78.2 uA.
+
+12. Mirror copies too small for the mismatch budget
+===================================================
+
+With 4/4 pfet_01v8_lvt copies on PB, dV/IC had a sigma of 1.9% at tt (bias_op,
+30 samples), against the 1.0% that the range's mismatch budget allows. dV is
+the difference of two leg copies and carries their mismatch about 2.2 times.
+Every frequency-setting copy (both legs, the charge source, the sink
+reference and the PB diode) is now a 10/10 unit at the same 5 uA, and the sink
+mirror moved to 10/10 nfets. bias_op then read a sigma of 0.80%. The larger
+gates also hold PB against the comparators' kick.
+
+13. V-to-I gain and headroom at ff, 125 C and 1.62 V
+====================================================
+
+The OTA output device had 36 mV beyond Vdsat at ff, 125 C, 1.62 V, and the loop
+17 dB of DC gain (loop and bias_op with the supply at both ends). Even at tt the
+gain was only 27 to 32 dB, because the input pair was an lvt pfet of 1 um
+length. Three attempts were run on the loop bench at tt, ss_cold and ff_hot,
+at 1.62 and 1.98 V:
+
+1. Pair 24/3 and a follower four times wider (1600/0.5, so its gate sits
+   about 60 mV lower when hot): margin 0.11 V, gain 29.9 dB at ff_hot and
+   1.62 V, 38.8 dB at tt.
+2. Pair 16/8, loads 4/8 and a follower six times wider (2400/0.5): margin
+   0.16 V, gain 37.6 dB at ff_hot and 1.62 V, 43 to 46 dB elsewhere. Kept.
+3. Pair 24/12, or loads of 1/8 and 1/16 with a follower eight times wider:
+   the pair's output conductance when hot did not fall with length (35.2 dB),
+   and the longest loads moved the follower gate up by 0.2 V at ff_hot
+   (25.9 to 30.3 dB).
+
+The larger follower well added about 0.4 pF at SRC and took the phase margin
+to 56 degrees, so the compensation grew from 0.8 to 1.3 pF (66 to 72 degrees).
+The own row loop_dc_gain stays missed at ff_hot and 1.62 V with 37.6 dB. The
+five-transistor OTA loses gain there because its pair nears the edge of
+saturation when hot and at the low supply.
+
+14. Range bench stuck at a balanced latch
+=========================================
+
+One of eight mismatch samples of range printed no frequency. Its operating
+point had settled with RAMP at VL, cmp_low balanced and the latch half way, an
+unstable state that the noiseless transient never left. The whole-circuit
+benches now start the ramp at 0.2 V with an initial condition. The start-up
+bench keeps its dead supply and no initial conditions.
+
+15. Comparator kick through PB
+==============================
+
+At ss_cold PB dipped by 4.8 mV for about 40 ns each time cmp_low tripped, and
+both legs followed, so VL and VH sat 1.1 and 1.6 mV above their static values
+when the ramp next crossed them (trip bench, and a run that printed VL, VH and
+PB over a period). The aggressor was cmp_low's gain-stage load, gated by PB,
+whose drain swung through triode. Both comparators were rebuilt with a
+clamp pair that keeps D2 near its trip level, a capacitor on the tail, and a
+gain stage whose load comes from a replica of the gain device biased at D1.
+PB now carries only the input tails and a reference copy whose drains stay in
+saturation. PB ripple fell to 35 to 84 uV and the threshold errors at the trip
+to 0.39 mV at most (trip at the three corners). The trip is balanced at every
+corner and temperature (systematic offsets within 0.41 mV), and the offset
+sigmas are 1.27 mV (high) and 1.88 mV (low) with 30 samples. The price is
+speed: the delay sum at the code-0 slope grew from 11.4 to 15.3 ns at tt.
+
+16. Timing capacitor of small units
+===================================
+
+The first split core built its timing capacitor of the 2.72 um bank unit, so
+that every ratio held at the capacitor corners. The kit's edge term moves such
+a unit by +19/-17%, where a 15 um plate moves by +13/-12%, and the range runs
+at the six pairings put fast code 0 between 3.77 and 6.67 MHz (range through
+pairing_run, 27 C and 1.8 V). Sized from the period equation fitted at each
+pairing, no unit-built core kept 2% of margin with each range at most 1.5 and
+the coarse capacitor no larger than the probe code, while plates reached
+about 2 to 3%. The timing capacitor is now four plates, the ring around the
+bank is a dummy ring on VSS, and the coarse capacitor is still built of
+units.
+
+17. Coupled floating plates
+===========================
+
+The first drawn bank stepped from 0.36% to 1.10% of C at tt (bank bench,
+extracted). An off bit's floating plate coupled to its neighbours' nets by up
+to 9 fF, so each step depended on the state of the other bits. A VSS met3 grid
+now surrounds every unit, each row holds one net, and the channel tracks of
+different nets are shielded. Couplings between bank nets fell to 0.11 fF at
+most. The bits B0 to B2 moved into a block beside their ports, because a
+route from the array's centre would have loaded B0 with about 3.6 fF, more
+than its own wiring share. The estimated route loads in the switches cell had
+been equal for every bit, which weakened B0 by about 3%, and are now drawn in
+proportion to the unit count. The largest step is now 1.05 times the mean at
+tt and ss_cold and 1.12 times at ff_hot.
+
+18. Core sized on the extracted array
+=====================================
+
+The grid doubled the ground capacitance of every bottom plate, so an off unit
+still adds about 13% of a unit and code 0 carries about 0.49 pF of residue
+and wiring. The unit was cut from 2.72 to 2.64 um, which keeps the largest
+frequency step under 0.8% at the high capacitor corner, and the plates were
+cut to 13.1 um, which centres the two ranges on the pairings with their
+margins near 5%. range then read 5.9% at code 0 (ss_cold) and 4.4% at code 63
+(ff_hot), and overlap 1.5 to 1.8% (extracted core, schematic elsewhere).
+
+19. Coarse-count check of the trim search bench
+===============================================
+
+After the bench's oscillator model moved to the drawn core's figures, a die
+placed one count below the range decision ended at code 31 of the fast range
+with a window count of 16, 7.2% off, where the check allowed one count and the
+local step (6.95%). Each window can read one count off, and the last two
+windows both decide the code, so the coarse-count allowance is now two counts
+and the local step, the same as at production sizes and within the
+co-simulation row.
