@@ -61,8 +61,10 @@ review: trim-rate
 	        --res $$passives --cap $$passives || exit 1; \
 	done; done
 
-# block benches at the corner crossings and range at the six pairings
-crossings: deps
+# block benches at the corner crossings and range at the six pairings, with
+# the core extracted
+crossings: deps layout
+	signoff extract signoff/core.toml core
 	mkdir -p build/crossings
 	$(PYTHON) tools/crossings.py --jobs 4 | tee build/crossings/results.txt
 

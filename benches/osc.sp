@@ -16,7 +16,7 @@ vbench  vddb 0 {vdd}
 .ic v(xdut.ramp)=0.2
 
 .options method=gear
-.tran 1n 10u
+.tran 1n 12u
 .save v(clk) v(vdd) i(vsupply)
 
 .control

@@ -243,3 +243,32 @@ local step (6.95%). Each window can read one count off, and the last two
 windows both decide the code, so the coarse-count allowance is now two counts
 and the local step, the same as at production sizes and within the
 co-simulation row.
+
+20. Comparator delay over temperature and supply
+================================================
+
+With their currents flat over temperature, the rebuilt comparators' devices
+in weak inversion lost gm as the temperature rose, and the delay sum at the
+code-0 slope grew from 13.6 ns at -40 C to 18.0 ns at 125 C at tt
+(cmp_delay). The trimmed frequency fell by about 2% at 125 C at every corner,
+and at ss_cold it moved -0.97% at 1.62 V. Each comparator now takes its tail
+from a small PTAT core (a beta multiplier with one res_high_po, a start-up
+kick from PB and a flat current from PB subtracted at its output), so the tail
+current rises about 1.6 times from -40 to 125 C. The sum then stays within
+15.0 to 18.0 ns over temperature at every corner, and the trimmed bench reads
+a drift of -0.79% at worst and a supply movement of -0.81% at worst (ss_cold).
+
+At ss_cold the sum still rises 1.3 ns from 1.8 to 1.62 V, because the gate of
+cmp_high's clamp collapses to VSS there and the clamp rests 0.25 V above the
+trip. Tying the clamp wells to their sources cut that to 0.6 ns but moved
+cmp_high's offset to -3.2 to -4.3 mV at ff, 125 C, so it was not kept.
+
+21. Pairing runs on the schematic core
+======================================
+
+The first crossing run put slow code 63 at ff with passives low 2.5% above
+4.000 MHz, where signoff's range at ff_hot read 5.6% below. pairing_run took
+the core's schematic, which lacks the array's wiring and the grid's
+capacitance (about 0.49 pF at code 0). Drawn cells now come from their
+extraction in pairing_run, and ``make crossings`` extracts the core first.
+The pairings then agree with signoff at the locked corners to 0.01 MHz.

@@ -9,9 +9,12 @@ weyro design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits, and who reported only faults
 they could show with a failing case. A second reading of the plan, against the
-specification alone, added cases S1 and S2. The table below keeps each finding
-with its fix and the run that covers it. Results are schematic simulations,
-and each names its bench and corner.
+specification alone, added cases S1 and S2. The first circuit was then
+reviewed by reading its netlists and waveforms and running its blocks at the
+corner crossings (C1 to C7), and the plan's revision was checked once more
+(P1 to P4). The tables below keep each finding with its fix and the run that
+covers it. Each result names its bench and corner, and is a schematic
+simulation unless it says that the core was extracted.
 
 1. Findings
 ===========
@@ -85,10 +88,88 @@ The findings and their state are listed in the following table.
    * - S1
      - The trimmed row can pass at ss for the simulated die while a die whose target lies midway between codes misses 0.5%.
      - risks trimmed
-     - Own row trim_half_step holds half the bracketing gap to 0.5%. A coarse select with a smaller unit is not designed yet.
-     - trimmed: 0.49% at tt, 0.63% at ss_cold, 0.36% at ff_hot. Pending.
+     - Own row trim_half_step holds half the bracketing gap to 0.5%. The coarse select and a unit of 2.64 um (C1) bring it within the limit.
+     - trimmed on the extracted core: half the bracketing gap 0.18 to 0.32%, the worst at ss_cold. Met.
    * - S2
      - The bank range has no allowance for mismatch, and the mismatch rows run only at tt.
      - risks range
      - Mirror units moved to strong inversion (copy sigma from 6.4% to 1.5%), comparators enlarged (offset sigma from about 11 mV to 2 to 3 mV). Own goals charge three tt sigmas against the worst corner's margin.
-     - range with 8 samples at tt: sigma of code 0 fell from about 9% to 3.5%. Goals range_code0_3sigma_pct and range_code63_3sigma_pct are unmet and pending.
+     - range with 30 samples at tt: sigma over mean 1.07% at both end codes (C3). Goals range_code0_3sigma_pct 3.0% and range_code63_3sigma_pct 2.3%. Met.
+
+2. Findings on the first circuit and the revised plan
+====================================================
+
+The findings of the first circuit's review and of the revised plan's check
+are listed in the following table. Unless a result says otherwise, it comes
+from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and result
+   * - C1
+     - One 64-code bank cannot cover the spread and keep its steps (half the gap 0.63% at ss_cold, largest step near 1.5%).
+     - blocks trimmed, largest step
+     - Coarse capacitor of 59 bank units selects one of two overlapping ranges; unit 2.64 um; timing capacitor of four plates (design notes 16 and 18).
+     - range: fast code 0 6.2% above 4 MHz (ss_cold), slow code 63 5.6% below (ff_hot). trimmed: error within -0.18 and +0.21%, half the gap at most 0.32%. bank (core configuration): largest capacitance step 0.83% of C at ss_cold. The model's largest-step row is not built yet.
+   * - C2
+     - Thresholds kicked every period by 40 to 80 mV, PB moving 18 to 31 mV, through cmp_low's PB-gated load in triode.
+     - risks supply, model, jitter
+     - Comparators rebuilt with a clamp pair, a tail capacitor and a replica-biased gain stage, so PB drives only drains in saturation; hold capacitors of 2.5 pF on VL and 1.3 pF on VH (design note 15).
+     - trip at codes 0 and 63 at every corner: VL within -0.40 mV and VH within +0.30 mV of their static values, PB ripple 47 to 107 uV. Met.
+   * - C3
+     - Eight samples gave sigma(f) 3.5%, so three sigmas exceeded the corner margins.
+     - blocks range with mismatch
+     - 10/10 copies for every frequency-setting mirror and the sink (design note 12); comparator offsets 1.41 and 1.91 mV sigma; spread rows on 30 samples.
+     - bias_op with 30 samples: dV/IC sigma 0.80%. range with 30 samples: sigma over mean 1.07%; goals 3.0% and 2.3% against 2%. Met.
+   * - C4
+     - V-to-I barely regulates at the low-supply crossings (36 mV of margin, 17 dB of gain).
+     - risks phase margin, drift
+     - Pair 16/8, loads 4/8, follower 2400/0.5, compensation 1.3 pF (design note 13). Own rows at 1.62 and 1.98 V.
+     - bias_op: OTA output margin at least 0.16 V. loop: 43.1 to 45.9 dB, but 37.6 dB at ff_hot and 1.62 V, missed after three attempts and pending. Phase margin 65.7 to 72.5 degrees.
+   * - C5
+     - cmp_high trips 6 mV early when hot.
+     - risks drift, model
+     - Replica-biased gain stage, so the trip sits where D2 equals D1 at every corner and temperature.
+     - cmp_delay at -40, 27 and 125 C at every corner: cmp_high offset within -0.67 and +0.07 mV. Met.
+   * - C6
+     - The core mixed MIM plates with switches and resistors.
+     - risks layout
+     - core holds the MIM array alone; switches and gate resistors are the schematic cell switches.
+     - signoff run signoff/core.toml: DRC clean in KLayout and Magic, LVS match, bank monotonic at every corner, layout fault caught. SIGNOFF PASS.
+   * - C7
+     - The README's test command failed on a fresh machine.
+     - minor
+     - make check installs the Python packages it imports.
+     - .ci/run on a clean clone with an empty HOME.
+   * - P1
+     - A 15 fF unit falls short of the spread at ff_hot.
+     - risks range with mismatch
+     - Sized on the extracted core at the six pairings: unit 2.64 um (15.6 fF drawn, 14.1 fF a step with its residue), plates 13.1 um.
+     - range at the six pairings (doc/crossings.rst) and the goals above.
+   * - P2
+     - Nothing exercised the coarse decision, and a single coarse plate would not track the units.
+     - risks trimmed on real dies
+     - Coarse capacitor of bank units; probe code 63; f(slow, 0) at least f(fast, 63).
+     - overlap: 1.5 to 1.8% at the three corners and at the six pairings. tb_trim_rate: dies one count above, at and below the decision boundary end within 0.05% (production sizes). cosim: done at every corner (DONE at 43.2 to 43.5 us), errors -1.7 to +4.9%, the slow range chosen at ff_hot.
+   * - P3
+     - A 1.2 mV offset budget needs too much pair area for the kick budget.
+     - risks threshold row, delays
+     - Offsets held near 2 mV with the clamp keeping the threshold-side device at constant current; hold capacitors.
+     - cmp_delay with 30 samples: 1.41 and 1.91 mV sigma. trip: within 0.4 mV. Met.
+   * - P4
+     - An asynchronous reset releases a plate near the top of the ramp.
+     - minor, test mode
+     - TRIM and COARSE change only on OSC_CLK rises, also when reset clears them.
+     - tb_trim_rate: reset during a slow-range search, and a check that TRIM and COARSE move only at OSC_CLK rises, no failures. A scratch co-simulation at ff_hot put the released coarse plate at -29 mV, against -231 mV with an asynchronous clear.
+
+The bits B0 to B2 sit in a block beside their ports rather than at the array's
+centre, because a route from the centre would load B0 with more than its own
+share (design note 17). Bits 3 to 5 and the coarse units are common-centroid.
+The dummy ring has both plates on VSS, so that it adds no unit-type
+capacitance to RAMP.

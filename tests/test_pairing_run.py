@@ -63,3 +63,26 @@ def test_deck_keeps_subcircuit_ends():
     assert text.splitlines()[0] == "title"
     assert text.rstrip().endswith(".end")
     assert text.count("\n.end\n") == 1
+
+
+def test_drawn_cell_takes_its_extraction(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text("* schematic core\n")
+    (tmp_path / "cells" / "latch.spice").write_text("* schematic latch\n")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "core.spice").write_text("* extracted core\n")
+    text = pairing_run.cell_text(["core", "latch"], "cells/{cell}.spice", {"core"}, root=tmp_path)
+    assert "extracted core" in text and "schematic core" not in text
+    assert "schematic latch" in text
+
+
+def test_drawn_cell_without_extraction_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text("* schematic core\n")
+    with pytest.raises(pairing_run.PairingError, match="signoff extract"):
+        pairing_run.cell_text(["core"], "cells/{cell}.spice", {"core"}, root=tmp_path)
+
+
+def test_configuration_names_the_drawn_core():
+    _, _, drawn = pairing_run.library_cells()
+    assert drawn == {"core"}

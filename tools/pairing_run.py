@@ -76,17 +76,28 @@ def header(pdk_root, process, res, cap, vdd, temp, seed=1,
 
 
 def library_cells(config=CONFIG):
+    """Listed cells, the schematic pattern, and the cells that are drawn."""
     with open(config, "rb") as handle:
-        library = tomllib.load(handle).get("library", {})
-    return library.get("cells", []), library.get("schematic", "cells/{cell}.spice")
+        settings = tomllib.load(handle)
+    library = settings.get("library", {})
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    return library.get("cells", []), library.get("schematic", "cells/{cell}.spice"), drawn
 
 
-def cell_text(cells, pattern, root=ROOT):
+def cell_text(cells, pattern, drawn=(), root=ROOT):
+    """Netlists of the cells, a drawn cell's from its extraction
+    (signoff extract writes build/extracted/CELL.spice)."""
     parts = []
     for cell in cells:
-        path = root / pattern.format(cell=cell)
-        if not path.is_file():
-            raise PairingError(f"cell '{cell}' has no netlist at {path}")
+        if cell in drawn:
+            path = root / "build" / "extracted" / f"{cell}.spice"
+            if not path.is_file():
+                raise PairingError(f"cell '{cell}' is drawn but {path} does not exist; "
+                                   f"run signoff extract first")
+        else:
+            path = root / pattern.format(cell=cell)
+            if not path.is_file():
+                raise PairingError(f"cell '{cell}' has no netlist at {path}")
         parts.append(path.read_text())
     return "\n".join(parts)
 
@@ -140,12 +151,12 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
     if not deck.is_file():
         raise PairingError(f"deck {deck} does not exist")
 
-    listed, pattern = library_cells()
+    listed, pattern, drawn = library_cells()
     text = compose(deck.read_text(), header(pdk_root, process, res, cap, vdd, temp), vdd)
     folder = (ROOT / "build" / "pairings" / deck.stem
               / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = cell_text(cells or listed, pattern)
+    netlist = cell_text(cells or listed, pattern, drawn)
     sources = [netlist, deck.read_text()]
     included = [ROOT / line.split()[1] for line in deck.read_text().splitlines()
                 if line.strip().lower().startswith(".include") and len(line.split()) == 2]

@@ -11,8 +11,11 @@ nfet_01v8_lvt follower, resistor RB) sets IB = VREF/RB, and mirrored copies of
 IB give the ramp currents and, through two grounded resistor legs, the
 thresholds. IB cancels, so the frequency rests on the capacitor and the two
 legs, whose resistor mix cancels their first-order temperature coefficient.
-Two continuous-time comparators set and reset a NAND latch, and an inverter
-chain drives CLK. A 6-bit binary bank of MIM capacitors trims the frequency.
+Two continuous-time comparators, biased from their own PTAT cores so that
+their delay holds over temperature, set and reset a NAND latch, and an
+inverter chain drives CLK. The timing capacitor is a drawn MIM array: four
+plates, a 6-bit binary bank and a coarse capacitor of 59 bank units, which
+selects one of two overlapping trim ranges (COARSE = 0 is the fast range).
 
 ```
 VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN--> latch
@@ -21,64 +24,79 @@ VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN-
                           |                           |                              |
                         RAMP ------------------------+                           DN  v
                           |                                                     clkbuf --> CLK
-TRIM[5:0] ------------> core
+TRIM[5:0], COARSE --> switches --B0..B5, BC--> core (drawn)
 ```
 
 ## Results
 
-The table below gives the state of every binding row. All figures come from
-the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/weyro.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low).
-Rows with a temperature or supply in their definition run at 27 C and 1.8 V
-at each process corner.
+The table below gives the state of every binding row and of the project's own
+rows, from one run of `signoff run signoff/weyro.toml` at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
+1.98 V, 125 C, passives low). The core is simulated from its extracted layout
+(capacitance only) and every other block from its schematic. Rows with a
+temperature or supply in their definition run at 27 C and 1.8 V at each
+process corner.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
-| Trimmed frequency error | within 0.5% | -0.22% | tt (code 23) | met |
-| Code 0 above 4 MHz | at least 2% | 5.0% | ss_cold | met |
-| Code 63 below 4 MHz | at least 2% | 4.7% | ff_hot | met |
-| Drift, -40 to 125 C | within 3% | +1.82% | ff_hot | met |
-| Supply, 1.62 and 1.98 V | within 1% | -0.85% | ss_cold | met |
-| Monotonic, largest step (model) | 1, at most 0.8% | | | model not built |
-| Supply current | at most 90 uA | 78.2 uA | tt | met |
-| OTA loop phase margin | at least 55 deg | 86.4 deg | tt | met |
-| Frequency at code 32 | 3.4 to 4.6 MHz | 3.67 MHz | tt | met |
+| Trimmed frequency error | within 0.5% | +0.21% | ss_cold | met |
+| Fast range code 0 above 4 MHz | at least 2% | 6.2% | ss_cold | met |
+| Slow range code 63 below 4 MHz | at least 2% | 5.6% | ff_hot | met |
+| Drift, -40 to 125 C | within 3% | -0.79% | ff_hot | met |
+| Supply, 1.62 and 1.98 V | within 1% | -0.81% | ss_cold | met |
+| Monotonic and largest step (model) | 1, at most 0.8% | | | model not built |
+| Supply current | at most 90 uA | 81.6 uA | tt | met |
+| OTA loop phase margin | at least 55 deg | 65.7 deg | ff_hot | met |
+| Frequency at fast code 32 | 3.4 to 4.6 MHz | 4.20 MHz | tt | met |
 | Trim search done (co-simulation) | 1 | 1 | every corner | met |
-| Error at the searched code | within 12.5% | +3.8% | tt | met |
-| Start-up settling | at most 20 us | 3.1 us | ss_cold | met |
+| Error at the searched code | within 12.5% | +4.9% | tt | met |
+| Start-up settling | at most 20 us | 8.5 us | ss_cold | met |
 | Model agreement | within 0.5% | | | model not built |
-| Range, 8 mismatch samples | at least 2% | 19.0% (code 0) | tt | met |
+| Range, 8 mismatch samples | at least 2% | 23.0% | tt | met |
 | Logic bench, reset, flow | | | | not built |
-| Half the bracketing gap (own row) | at most 0.5% | 0.63% | ss_cold | missed |
-| Range less three mismatch sigmas (own goals) | at least 2% | -5.8% | ff_hot | missed |
-| Drift (stretch) | within 1% | +1.82% | ff_hot | missed |
+| Drift (stretch) | within 1% | -0.79% | ff_hot | met |
 | Period jitter (stretch) | at most 100 ps | | | not built |
+| Half the bracketing gap (own) | at most 0.5% | 0.32% | ss_cold | met |
+| Range overlap at the probe code (own) | at least 0 | 1.5% | ff_hot | met |
+| VL and VH at the trip (own) | within 1 mV | -0.40 mV | ff_hot | met |
+| OTA output margin, 1.62 and 1.98 V (own) | at least 0.1 V | 0.16 V | ff_hot, 1.62 V | met |
+| Loop DC gain, 1.62 and 1.98 V (own) | at least 40 dB | 37.6 dB | ff_hot, 1.62 V | missed |
+| cmp_high offset, -40 to 125 C (own) | within 1 mV | -0.67 mV | ff_hot, 125 C | met |
+| Range less three sigmas of 30 samples (own goals) | at least 2% | 2.3% | code 63 | met |
 
-Rows that are not met or not built yet are listed with their reasons in
-`signoff/pending`, which CI prints.
+The mismatch spread of the end codes is 1.07% (sigma over mean of 30 samples
+at tt). The drawn core passes DRC in KLayout's and Magic's rules, matches its
+schematic in LVS and is monotonic in capacitance over both ranges at the three
+corners (`signoff run signoff/core.toml`). Rows that are not met or not built
+yet are listed with their reasons in `signoff/pending`, which CI prints. The
+runs at the corner crossings and the six pairings of process and passives are
+recorded in `doc/crossings.rst`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine
-type, together with ngspice 45, Icarus Verilog 13, Python 3.11 with NumPy, and
-the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of a
+type, together with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout,
+Python 3.11 and the sky130A PDK under `$PDK_ROOT`. The test command installs
+the Python packages that the tools import (NumPy, pytest and klayout). Only `SIGNOFF PASS`, the last line of a
 `signoff run`, means signed off.
 
-The main job, the whole circuit at code 32 at typical, printing frequency and
-supply current:
+The main job, the whole circuit at code 32 of the fast range at typical,
+printing frequency and supply current:
 
     make osc
 
-The tests (RTL search-rate runs, pytest, the whole sign-off run, and the
-pending list):
+The tests (RTL search runs, pytest, the core's layout and both sign-off runs,
+and the pending list):
 
     make check
 
 `make review` runs the design review's own checks outside CI: the comparator
 delays and offsets and the bias operating point at the three corners, the bias
 at tt and 1.62 V, dV at the six pairings of process and passives, and the trim
-search at oscillator rates of 2.9 to 8.5 MHz in Icarus.
+search over a spread of dies in Icarus. `make crossings` runs the block
+benches at the corner crossings and the range and overlap benches at the six
+pairings of process and passives. `make layout` draws the core into
+`build/gds/core.gds` and `make layout-picture` redraws `doc/core_layout.png`.
 
 ## Layout of the repository
 
@@ -87,7 +105,8 @@ search at oscillator rates of 2.9 to 8.5 MHz in Icarus.
 | cells | one SPICE subcircuit a block, and the top cell `weyro` |
 | benches | ngspice decks, and `harness.inc` around the whole circuit |
 | rtl | the trim search (`trim_search`) and its co-simulation wrapper |
-| tools | measurement code, the trimmed bench, pairing runs |
+| tools | measurement code, the trimmed bench, pairing and crossing runs |
+| layout | the klayout.db script that draws the core, and its picture |
 | tests | pytest tests, Icarus benches, test inputs and planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design review, design notes, crossing runs and the layout picture |
