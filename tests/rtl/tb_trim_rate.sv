@@ -157,14 +157,18 @@ module tb_trim_rate #(
     // Reset and search
     // =======================================================================
 
-    task automatic reset_die(input real die);
-        speed = die;
+    task automatic assert_reset(input string where);
         rst_n = 1'b0;
         #1;
-        check(done === 1'b0, "DONE not cleared at once by reset");
+        check(done === 1'b0, {"DONE not cleared at once by reset", where});
         wait_osc_rises(2);
-        check(!$isunknown({done, coarse, trim}), "outputs unknown after two OSC_CLK edges of reset");
-        check(trim === 6'd0 && coarse === 1'b0, "TRIM and COARSE not cleared by reset");
+        check(!$isunknown({done, coarse, trim}), {"outputs unknown after two OSC_CLK edges of reset", where});
+        check(trim === 6'd0 && coarse === 1'b0, {"TRIM and COARSE not cleared by reset", where});
+    endtask
+
+    task automatic reset_die(input real die);
+        speed = die;
+        assert_reset("");
         #2000 rst_n = 1'b1;
         #3000;
     endtask
@@ -289,12 +293,7 @@ module tb_trim_rate #(
         repeat (5 * WINDOW) @(posedge ref_clk);
         #313;
         check(coarse === 1'b1 && done === 1'b0, "reset case is not in a slow-range search");
-        rst_n = 1'b0;
-        #1;
-        check(done === 1'b0, "DONE not cleared at once by reset in a search");
-        wait_osc_rises(2);
-        check(!$isunknown({done, coarse, trim}), "outputs unknown after reset in a search");
-        check(trim === 6'd0 && coarse === 1'b0, "TRIM and COARSE not cleared by reset in a search");
+        assert_reset(" in a search");
         repeat (2 * WINDOW) @(posedge ref_clk);
         check(done === 1'b0, "DONE raised while in reset");
         rst_n = 1'b1;
