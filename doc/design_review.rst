@@ -156,7 +156,7 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - Nothing exercised the coarse decision, and a single coarse plate would not track the units.
      - risks trimmed on real dies
      - Coarse capacitor of bank units; probe code 63; f(slow, 0) at least f(fast, 63).
-     - overlap: 1.5 to 1.8% at the three corners and at the six pairings. tb_trim_rate: dies one count above, at and below the decision boundary end within 0.05% (production sizes). cosim: done at every corner (DONE at 43.2 to 43.5 us), errors -1.7 to +4.9%, the slow range chosen at ff_hot.
+     - overlap: 1.5 to 1.8% at the three corners and at the six pairings. tb_trim_rate: dies one count above, at and below the decision boundary end within 0.05% (production sizes). cosim: done at every corner (DONE at 43.3 to 43.5 us), errors -2.3 to +3.3%, the slow range chosen at ff_hot.
    * - P3
      - A 1.2 mV offset budget needs too much pair area for the kick budget.
      - risks threshold row, delays

@@ -49,7 +49,7 @@ process corner.
 | OTA loop phase margin | at least 55 deg | 65.7 deg | ff_hot | met |
 | Frequency at fast code 32 | 3.4 to 4.6 MHz | 4.20 MHz | tt | met |
 | Trim search done (co-simulation) | 1 | 1 | every corner | met |
-| Error at the searched code | within 12.5% | +4.9% | tt | met |
+| Error at the searched code | within 12.5% | +3.3% | ff_hot | met |
 | Start-up settling | at most 20 us | 8.5 us | ss_cold | met |
 | Model agreement | within 0.5% | | | model not built |
 | Range, 8 mismatch samples | at least 2% | 23.0% | tt | met |
