@@ -86,3 +86,9 @@ def test_drawn_cell_without_extraction_fails(tmp_path):
 def test_configuration_names_the_drawn_core():
     _, _, drawn = pairing_run.library_cells()
     assert drawn == {"core"}
+
+
+def test_included_files_are_made_absolute(tmp_path):
+    deck = "title\n.include cells/weyro.spice\n.include /abs/x.inc\n* .include not/this\n"
+    assert pairing_run.included_files(deck, root=tmp_path) == [tmp_path / "cells" / "weyro.spice",
+                                                              Path("/abs/x.inc")]

@@ -102,12 +102,21 @@ def cell_text(cells, pattern, drawn=(), root=ROOT):
     return "\n".join(parts)
 
 
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
 def absolute_include(line, root=ROOT):
     """A deck's .include of a project file, made absolute for a run folder."""
-    match = re.match(r"^(\s*\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
+    match = INCLUDE.match(line)
     if not match or Path(match.group(2)).is_absolute():
         return line
     return match.group(1) + str(root / match.group(2))
+
+
+def included_files(deck_text, root=ROOT):
+    """The project files that a deck includes."""
+    return [Path(absolute_include(line, root).split()[1])
+            for line in deck_text.splitlines() if INCLUDE.match(line)]
 
 
 def compose(deck_text, head, vdd):
@@ -152,15 +161,14 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
         raise PairingError(f"deck {deck} does not exist")
 
     listed, pattern, drawn = library_cells()
-    text = compose(deck.read_text(), header(pdk_root, process, res, cap, vdd, temp), vdd)
+    deck_text = deck.read_text()
+    text = compose(deck_text, header(pdk_root, process, res, cap, vdd, temp), vdd)
     folder = (ROOT / "build" / "pairings" / deck.stem
               / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = cell_text(cells or listed, pattern, drawn)
-    sources = [netlist, deck.read_text()]
-    included = [ROOT / line.split()[1] for line in deck.read_text().splitlines()
-                if line.strip().lower().startswith(".include") and len(line.split()) == 2]
-    sources += [path.read_text() for path in included if path.is_file()]
+    sources = [netlist, deck_text]
+    sources += [path.read_text() for path in included_files(deck_text) if path.is_file()]
     (folder / "cells.spice").write_text(netlist + "\n" + kit_cells(sources))
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
