@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/weyro.toml
 CORNER  ?= tt
 
-.PHONY: all deps rtl osc test trim-rate review crossings signoff pending check clean
+.PHONY: all deps rtl osc test trim-rate logic flow model jitter datasheet review crossings signoff pending check clean
 
 all: rtl
 
@@ -33,6 +33,15 @@ trim-rate: build/rtl/tb_trim_rate.vvp build/rtl/tb_trim_rate_full.vvp
 	vvp -n build/rtl/tb_trim_rate.vvp
 	vvp -n build/rtl/tb_trim_rate_full.vvp
 
+# trim search bench and reset test
+logic:
+	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) reset
+
+# trim search through the OpenROAD flow, slack at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
+
 # ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
@@ -41,9 +50,16 @@ trim-rate: build/rtl/tb_trim_rate.vvp build/rtl/tb_trim_rate_full.vvp
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
+# error-and-noise model against the transistors, and the jitter estimate
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+jitter: layout
+	signoff sim $(CONFIG) jitter --corner $(CORNER)
+
 # Python packages that the tools and tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
 
 test: deps trim-rate
 	$(PYTHON) -m pytest -q tests

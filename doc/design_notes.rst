@@ -272,3 +272,103 @@ the core's schematic, which lacks the array's wiring and the grid's
 capacitance (about 0.49 pF at code 0). Drawn cells now come from their
 extraction in pairing_run, and ``make crossings`` extracts the core first.
 The pairings then agree with signoff at the locked corners to 0.01 MHz.
+
+22. Model too slow at ff_hot
+============================
+
+The first model took RAMP's load besides the core as one capacitance from an
+AC run at 0.55 V, and the core from the bank's AC sweep. It agreed with the
+transistors within 0.17% at tt and ss_cold, but read 0.44% to 1.12% slow at
+ff_hot (model bench). Three causes were found and fixed in turn.
+
+* The load is far from linear: the comparators' input pairs add 225 fF in
+  mid swing and up to 330 fF near the thresholds. The load is now taken as
+  charge from a ramp at the oscillator's slope in each direction, less the
+  ramp cell's DC current. The error fell to 0.30% to 0.89%.
+* An off bit's bottom plate floats 0.18 to 0.62 V above VSS in the running
+  oscillator, where the AC sweep holds it at 0 V with more junction
+  capacitance. The core is now taken from the charge of a ramp that starts at
+  the benches' 0.2 V and swings between the thresholds. The error fell to
+  0.30% to 0.67%.
+* The tripping comparator keeps 3 to 7 fC of RAMP's charge over each
+  excursion beyond a threshold, which shortens the return. The delay run now
+  turns the ideal ramp back through each threshold and counts the charge
+  that its source delivers between the two crossings.
+
+The model then reads -0.04% to -0.35% at ff_hot, -0.07% to -0.17% at tt and
+-0.06% to -0.11% at ss_cold (model bench, extracted core).
+
+23. Noise analyses aborted
+==========================
+
+The first noise runs stopped with "Noise input source has no AC value", so no
+spectrum was written. Every source that a noise command names as its input
+now carries ac 1 (jitter).
+
+24. Resistor check without a spectrum
+=====================================
+
+The resistor check first ran .noise at one frequency, which leaves no spectrum
+vector, and read R after the plot had changed, so ngspice stopped with errors.
+It now runs two frequency points and takes its own operating point just
+before. Both resistor ratios read 1 at the three corners (jitter).
+
+25. PB noise counted in every part
+==================================
+
+Summing the ramp, threshold and comparator parts as uncorrelated gave 400 ps at
+tt, because PB noise from vtoi reaches VL, VH and both ramp currents and was
+counted in each. The period is a ratio of copies of PB, so that noise largely
+cancels. PB is now held by a noiseless 1 S conductance for the blocks' own
+noise, and PB's own noise is carried once through its AC transfers to all four
+paths. That gave 211 ps (jitter at tt), and the noise with PB free agrees with
+own noise plus the transfer part to 0.1%.
+
+26. Noise under KLU
+===================
+
+With option KLU, ngspice stops .noise with "Noise simulation is not (yet)
+supported with 'option KLU'". The jitter deck sets .options sparse, and its
+post script fails on any analysis that the log shows on another solver.
+
+27. Period jitter over its stretch limit
+========================================
+
+The estimate reads 192 to 251 ps at slow code 63 against the stretch row's
+100 ps. The comparators, the sink mirror, the VH leg and PB each give 70 to
+160 ps. No fix has been tried yet. Larger hold capacitors on VH, a quieter
+sink mirror, more ramp current or swing, and wider comparator input pairs
+would each cut one of these parts.
+
+28. Removal slack left thin by a repair without derates
+=======================================================
+
+The first flow run repaired hold with a 0.1 ns margin, but the flow timed
+without derates, so its repair after the clock tree and after global routing
+reported no hold violations. Timed afterwards at ss, -40 C, 1.60 V with 5%
+derates, the removal check from the REF_CLK reset synchroniser to the phase
+counter (one dfrtp_1 output driving ten reset pins) held only 0.041 ns. The
+SDC now carries the same derates, so the flow repairs against the same
+margins. Its repair after the clock tree then found 10 endpoints and inserted
+one hold buffer, and the final timing reads 0.205 ns at the slow corner and
+0.147 ns at the fast corner (flow).
+
+29. Slow corner taken hot
+=========================
+
+The slow corner was first ss at 100 C, 1.60 V. On the same layout, ss at
+-40 C, 1.60 V left 77.42 ns of setup slack against 77.78 ns, and 0.027 ns of
+removal slack against 0.123 ns. At this supply the kit's views give these
+cells longer delays cold than hot. The cold view is now the slow corner,
+which is also the temperature of the ss_cold corner. For the fast corner, ff
+at -40 C left less hold slack than ff at 100 C (0.090 against 0.105 ns), so
+the cold view was kept there too.
+
+30. Trim search bench misjudged a die on the target
+===================================================
+
+A die whose fast code 63 read exactly 2048 counts had no pair of codes
+straddling the target in the bench's judging, so the bench compared the
+chosen code with code 0. The case passed only because code 63 was the
+answer. An end code that meets or passes the target is now taken as its own
+pair (logic bench, probe +0.0 case).

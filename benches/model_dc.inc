@@ -1,0 +1,45 @@
+* ---------------------------------------------------------------------------
+* model_dc.inc             thresholds, ramp currents and switch resistance
+* ---------------------------------------------------------------------------
+* Included after benches/model_blocks.inc. Prints "model_dc: NAME = VALUE"
+* lines and writes the ramp currents against the RAMP voltage.
+
+* ramp cell steered from a kit inverter, its output held by a source
+vsteer  steer_in 0 0
+xsteer  steer_in 0 0 vddb vddb steer sky130_fd_sc_hd__inv_1
+xramp   vdd 0 pb steer ramp ramp
+vramp   ramp 0 dc 0.55
+
+* every switch on, 1 uA into each bottom plate
+von     on_in 0 {vdd}
+xon     on_in 0 0 vddb vddb on_n sky130_fd_sc_hd__inv_1
+xonb    on_n  0 0 vddb vddb on   sky130_fd_sc_hd__inv_1
+xsw     0 on on on on on on on b0 b1 b2 b3 b4 b5 bc switches
+ib0     0 b0 1u
+ib1     0 b1 1u
+ib2     0 b2 1u
+ib3     0 b3 1u
+ib4     0 b4 1u
+ib5     0 b5 1u
+ibc     0 bc 1u
+
+.control
+set num_threads=1
+
+* thresholds and switch drops, charging
+op
+let supply_value = v(vddb)
+set supply = "$&supply_value"
+foreach node vl vh b0 b1 b2 b3 b4 b5 bc
+  let value = v($node)
+  echo "model_dc: v_$node = $&value"
+end
+
+* ramp cell current against RAMP, charging then discharging
+dc vramp 0.2 1.0 0.005
+wrdata charge.txt i(vramp)
+
+alter vsteer dc = $supply
+dc vramp 0.2 1.0 0.005
+wrdata discharge.txt i(vramp)
+.endc

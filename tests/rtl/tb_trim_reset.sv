@@ -1,0 +1,194 @@
+// ---------------------------------------------------------------------------
+// tb_trim_reset.sv         trim search outputs through reset and restart
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module reset_harness #(
+    parameter string LABEL    = "reduced",
+    parameter int    WINDOW   = 4,
+    parameter int    TARGET   = 16,
+    parameter real   PHASE_NS = 137.5
+);
+
+    localparam real REF_NS = 1000.0;
+    localparam int  LIMIT  = 10 * WINDOW + 3;
+
+    logic       ref_clk = 1'b0;
+    logic       osc_clk = 1'b0;
+    logic       rst_n;
+    logic       start   = 1'b0;
+    logic       coarse;
+    logic [5:0] trim;
+    logic       done;
+
+    real speed     = 1.0;
+    real half_ns;
+    bit  watching  = 1'b0;
+    bit  finished  = 1'b0;
+    int  samples   = 0;
+    int  unknown   = 0;
+    int  failures  = 0;
+
+    trim_search #(.WINDOW(WINDOW), .TARGET(TARGET)) dut (
+        .REF_CLK (ref_clk),
+        .OSC_CLK (osc_clk),
+        .RST_N   (rst_n),
+        .START   (start),
+        .COARSE  (coarse),
+        .TRIM    (trim),
+        .DONE    (done)
+    );
+
+    // =======================================================================
+    // Clocks
+    // =======================================================================
+
+    // tt figures of the bank and range benches, 4.000 MHz near fast code 50
+    function automatic real period_ns(input logic range, input logic [5:0] code);
+        real units;
+        if ($isunknown(range)) range = 1'b0;
+        if ($isunknown(code))  code  = 6'd0;
+        units = 117.0 + code + 0.13 * (63 - code) + (range ? 59.0 : 0.13 * 59.0);
+        return (1.19 * units + 40.0) / speed;
+    endfunction
+
+    always #(REF_NS / 2.0) ref_clk = ~ref_clk;
+
+    // The period is read just after the rise, once TRIM and COARSE have
+    // taken that rise's update.
+    initial begin
+        #(PHASE_NS);
+        forever begin
+            osc_clk = 1'b1;
+            #1e-6;
+            half_ns = 0.5 * period_ns(coarse, trim);
+            #(half_ns - 1e-6);
+            osc_clk = 1'b0;
+            #(half_ns);
+        end
+    end
+
+    // =======================================================================
+    // Checks
+    // =======================================================================
+
+    // every X or Z output bit at an edge of either clock is one unknown
+    logic [7:0] outputs;
+
+    always @(posedge ref_clk or negedge ref_clk or posedge osc_clk or negedge osc_clk)
+        if (watching) begin
+            outputs = {coarse, trim, done};
+            samples++;
+            for (int index = 0; index < 8; index++)
+                if ($isunknown(outputs[index])) unknown++;
+        end
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s: %s", LABEL, message);
+        end
+    endtask
+
+    task automatic pulse_start;
+        #211 start = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #211 start = 1'b0;
+    endtask
+
+    // DONE within LIMIT reference cycles of the last START
+    task automatic wait_done(output bit reached);
+        fork
+            wait (done === 1'b1);
+            repeat (LIMIT - 2) @(posedge ref_clk);
+        join_any
+        disable fork;
+        reached = done === 1'b1;
+    endtask
+
+    // =======================================================================
+    // Phases
+    // =======================================================================
+
+    initial begin
+        bit reached;
+
+        // power-up reset with both clocks running
+        rst_n = 1'b0;
+        repeat (3 + WINDOW / 4) @(posedge ref_clk);
+        check({coarse, trim, done} === 8'd0, "outputs not cleared by power-up reset");
+        #389 rst_n = 1'b1;
+        @(posedge osc_clk);
+        watching = 1'b1;
+        $display("phase %s reset_seen", LABEL);
+
+        // first search
+        repeat (WINDOW + 3) @(posedge ref_clk);
+        pulse_start();
+        wait_done(reached);
+        check(reached, "no DONE after the first START");
+        if (reached) $display("phase %s done_first", LABEL);
+
+        // reset in the middle of a slow-range search
+        speed = 1.2;
+        repeat (WINDOW / 2 + 1) @(posedge ref_clk);
+        pulse_start();
+        repeat (5 * WINDOW) @(posedge ref_clk);
+        #313;
+        check(done === 1'b0 && coarse === 1'b1 && trim !== 6'd0, "not in a slow-range search when reset");
+        rst_n = 1'b0;
+        #1;
+        check(done === 1'b0, "DONE not cleared at once by reset");
+        @(posedge osc_clk);
+        #1;
+        check(trim === 6'd0 && coarse === 1'b0, "TRIM or COARSE not cleared on the first OSC_CLK rise of reset");
+        repeat (2 * WINDOW) @(posedge ref_clk);
+        check({coarse, trim, done} === 8'd0, "outputs moved while reset was held");
+        #389 rst_n = 1'b1;
+        $display("phase %s reset_in_search", LABEL);
+
+        // restart after the reset
+        repeat (3) @(posedge ref_clk);
+        pulse_start();
+        wait_done(reached);
+        check(reached, "no DONE after the restart");
+        check(coarse === 1'b1, "restart did not reach the slow range");
+        if (reached) $display("phase %s done_after_restart", LABEL);
+
+        // START again during a search must not restart it
+        speed = 1.0;
+        repeat (WINDOW / 3 + 2) @(posedge ref_clk);
+        pulse_start();
+        fork
+            wait_done(reached);
+            begin
+                repeat (3 * WINDOW) @(posedge ref_clk);
+                pulse_start();
+            end
+        join
+        check(reached, "no DONE within the limit of the first START when START came again");
+        if (reached) $display("phase %s done_after_second_start", LABEL);
+
+        repeat (2 * WINDOW) @(posedge ref_clk);
+        check(samples > 0, "no output samples");
+        $display("%s: window = %0d  target = %0d  samples = %0d  unknown = %0d  failures = %0d",
+                 LABEL, WINDOW, TARGET, samples, unknown, failures);
+        finished = 1'b1;
+    end
+
+endmodule
+
+module tb_trim_reset;
+
+    reset_harness #(.LABEL("reduced"),    .WINDOW(4),   .TARGET(16),   .PHASE_NS(137.5)) reduced ();
+    reset_harness #(.LABEL("production"), .WINDOW(512), .TARGET(2048), .PHASE_NS(611.5)) production ();
+
+    initial begin
+        wait (reduced.finished && production.finished);
+        $display("unknown_outputs = %0d", reduced.unknown + production.unknown);
+        $display("tb_trim_reset: end");
+        $finish;
+    end
+
+endmodule
