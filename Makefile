@@ -57,6 +57,10 @@ model: layout
 jitter: layout
 	signoff sim $(CONFIG) jitter --corner $(CORNER)
 
+# datasheet plots from the last sign-off run of the models configuration
+datasheet:
+	$(PYTHON) tools/plots.py --run build/signoff/weyro/spec --out doc
+
 # Python packages that the tools and tests import
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib

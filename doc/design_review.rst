@@ -54,7 +54,7 @@ The findings and their state are listed in the following table.
      - Model misses slope-dependent delays, the on-switch step, ID against IC and the trip points.
      - risks model agreement
      - The model's period equation carries all four; Ron*Cu is held near 30 ps.
-     - cmp_delay at tt: the sum grows from 11.4 ns at the code-0 slope to 13.2 ns at the code-63 slope. The model is not built yet (pending).
+     - cmp_delay at tt: the sum grows from 11.4 ns at the code-0 slope to 13.2 ns at the code-63 slope. model: loop delays, kicks, load charge and Ron from block runs; against the transistors within -0.04% and -0.35% at the three corners (design note 22). Met.
    * - R6
      - A search deciding in the reference domain takes 48 to 64 us and misses its stop time.
      - risks trim_search rows
@@ -69,7 +69,7 @@ The findings and their state are listed in the following table.
      - Half the local step at ss is about 0.63% against 0.5%.
      - risks trimmed at ss
      - None within a linear 6-bit bank that keeps the range. Tracked by the own row trim_half_step.
-     - trimmed at ss_cold: code 4, error -0.21%, but half the bracketing gap is 0.63%. Pending.
+     - trimmed at ss_cold: code 4, error -0.21%, but half the bracketing gap is 0.63%. Closed by the split range (C1): half the gap at most 0.32%. Met.
    * - R9
      - dV did not match the resistors, and balancing the coefficient needs head resistance in RH.
      - minor
@@ -116,7 +116,7 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - One 64-code bank cannot cover the spread and keep its steps (half the gap 0.63% at ss_cold, largest step near 1.5%).
      - blocks trimmed, largest step
      - Coarse capacitor of 59 bank units selects one of two overlapping ranges; unit 2.64 um; timing capacitor of four plates (design notes 16 and 18).
-     - range: fast code 0 6.2% above 4 MHz (ss_cold), slow code 63 5.6% below (ff_hot). trimmed: error within -0.18 and +0.21%, half the gap at most 0.32%. bank (core configuration): largest capacitance step 0.83% of C at ss_cold. The model's largest-step row is not built yet.
+     - range: fast code 0 6.2% above 4 MHz (ss_cold), slow code 63 5.6% below (ff_hot). trimmed: error within -0.18 and +0.21%, half the gap at most 0.32%. bank (core configuration): largest capacitance step 0.83% of C at ss_cold. model: largest frequency step 0.67% (ss_cold), monotonic at every corner. Met.
    * - C2
      - Thresholds kicked every period by 40 to 80 mV, PB moving 18 to 31 mV, through cmp_low's PB-gated load in triode.
      - risks supply, model, jitter

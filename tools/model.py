@@ -16,7 +16,7 @@ import numpy as np
 import measure
 import period_model
 from netlist import NetlistError, kit_cells
-from trimmed import FAILURES, Bench, BenchError
+from trimmed import FAILURES, Bench, BenchError, environment
 
 CHECK_CODES = (0, 31, 32, 63)
 DELAY_WINDOW = 2e-9
@@ -39,13 +39,6 @@ def arguments():
     parser.add_argument("--no-transistors", action="store_true",
                         help="model only, without the whole-circuit runs")
     return parser.parse_args()
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
 
 
 # ---------------------------------------------------------------------------
@@ -347,7 +340,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
     try:
         main()
     except (BenchError, NetlistError, measure.MeasureError, period_model.ModelError, OSError) as error:

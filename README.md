@@ -33,9 +33,11 @@ The table below gives the state of every binding row and of the project's own
 rows, from one run of `signoff run signoff/weyro.toml` at the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
 1.98 V, 125 C, passives low). The core is simulated from its extracted layout
-(capacitance only) and every other block from its schematic. Rows with a
+(capacitance only) and every other block from its schematic. Rows marked
+model come from the error-and-noise model, which takes its parameters from
+block runs with the extracted core at the same corner. Rows with a
 temperature or supply in their definition run at 27 C and 1.8 V at each
-process corner.
+process corner. `doc/datasheet.rst` gives every figure at each corner.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
@@ -44,18 +46,22 @@ process corner.
 | Slow range code 63 below 4 MHz | at least 2% | 5.6% | ff_hot | met |
 | Drift, -40 to 125 C | within 3% | -0.79% | ff_hot | met |
 | Supply, 1.62 and 1.98 V | within 1% | -0.81% | ss_cold | met |
-| Monotonic and largest step (model) | 1, at most 0.8% | | | model not built |
+| Monotonic (model) | 1 | 1 | every corner | met |
+| Largest step (model) | at most 0.8% | 0.67% | ss_cold | met |
 | Supply current | at most 90 uA | 81.6 uA | tt | met |
 | OTA loop phase margin | at least 55 deg | 65.7 deg | ff_hot | met |
 | Frequency at fast code 32 | 3.4 to 4.6 MHz | 4.20 MHz | tt | met |
 | Trim search done (co-simulation) | 1 | 1 | every corner | met |
-| Error at the searched code | within 12.5% | +3.3% | ff_hot | met |
+| Error at the searched code | within 12.5% | +3.3% | tt | met |
 | Start-up settling | at most 20 us | 8.5 us | ss_cold | met |
-| Model agreement | within 0.5% | | | model not built |
+| Model against transistors | within 0.5% | -0.35% | ff_hot, fast code 0 | met |
 | Range, 8 mismatch samples | at least 2% | 23.0% | tt | met |
-| Logic bench, reset, flow | | | | not built |
+| Trim search bench (50 dies) | 0 failures | 0 | | met |
+| Reset test | 0 unknown outputs | 0 | | met |
+| Flow: route violations | 0 | 0 | sky130hd | met |
+| Flow: setup and hold slack | at least 0 | 77.46 ns, 0.147 ns | slow, fast | met |
 | Drift (stretch) | within 1% | -0.79% | ff_hot | met |
-| Period jitter (stretch) | at most 100 ps | | | not built |
+| Period jitter (stretch, estimate from .noise) | at most 100 ps | 251 ps | ss_cold | missed |
 | Half the bracketing gap (own) | at most 0.5% | 0.32% | ss_cold | met |
 | Range overlap at the probe code (own) | at least 0 | 1.5% | ff_hot | met |
 | VL and VH at the trip (own) | within 1 mV | -0.40 mV | ff_hot | met |
@@ -67,18 +73,20 @@ process corner.
 The mismatch spread of the end codes is 1.07% (sigma over mean of 30 samples
 at tt). The drawn core passes DRC in KLayout's and Magic's rules, matches its
 schematic in LVS and is monotonic in capacitance over both ranges at the three
-corners (`signoff run signoff/core.toml`). Rows that are not met or not built
-yet are listed with their reasons in `signoff/pending`, which CI prints. The
-runs at the corner crossings and the six pairings of process and passives are
-recorded in `doc/crossings.rst`.
+corners (`signoff run signoff/core.toml`). The four planted faults (two in
+circuits, one in the layout, one in the logic) are each caught by their rows.
+Rows that are not met are listed with their reasons in `signoff/pending`,
+which CI prints. The runs at the corner crossings and the six pairings of
+process and passives are recorded in `doc/crossings.rst`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine
 type, together with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout,
-Python 3.11 and the sky130A PDK under `$PDK_ROOT`. The test command installs
-the Python packages that the tools import (NumPy, pytest and klayout). Only `SIGNOFF PASS`, the last line of a
-`signoff run`, means signed off.
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and
+the sky130A PDK under `$PDK_ROOT`. The test command installs the Python
+packages that the tools import (NumPy, pytest, klayout and matplotlib). Only
+`SIGNOFF PASS`, the last line of a `signoff run`, means signed off.
 
 The main job, the whole circuit at code 32 of the fast range at typical,
 printing frequency and supply current:
@@ -89,6 +97,12 @@ The tests (RTL search runs, pytest, the core's layout and both sign-off runs,
 and the pending list):
 
     make check
+
+`make model`, `make jitter`, `make logic` and `make flow` run the
+error-and-noise model against the transistors, the jitter estimate, the trim
+search's bench and reset test, and the OpenROAD flow on their own (the first
+two at `CORNER`, tt by default). `make datasheet` redraws the datasheet's
+plots from the last `signoff run signoff/weyro.toml`.
 
 `make review` runs the design review's own checks outside CI: the comparator
 delays and offsets and the bias operating point at the three corners, the bias
@@ -105,8 +119,9 @@ pairings of process and passives. `make layout` draws the core into
 | cells | one SPICE subcircuit a block, and the top cell `weyro` |
 | benches | ngspice decks, and `harness.inc` around the whole circuit |
 | rtl | the trim search (`trim_search`) and its co-simulation wrapper |
-| tools | measurement code, the trimmed bench, pairing and crossing runs |
+| flow | the OpenROAD flow's configuration and constraints for `trim_search` |
+| tools | measurement code, the trimmed and model benches, the model's equation, logic and flow scripts, plots |
 | layout | the klayout.db script that draws the core, and its picture |
 | tests | pytest tests, Icarus benches, test inputs and planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes, crossing runs and the layout picture |
+| doc | datasheet and its plots, design review, design notes, crossing runs |
