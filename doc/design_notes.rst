@@ -336,9 +336,13 @@ post script fails on any analysis that the log shows on another solver.
 
 The estimate reads 192 to 251 ps at slow code 63 against the stretch row's
 100 ps. The comparators, the sink mirror, the VH leg and PB each give 70 to
-160 ps. No fix has been tried yet. Larger hold capacitors on VH, a quieter
-sink mirror, more ramp current or swing, and wider comparator input pairs
-would each cut one of these parts.
+160 ps, so each of the four parts would have to fall to about 50 ps, half or
+less of its present figure. The comparators' part falls as the square root of
+their input pairs' gm at a fixed bandwidth, so halving it needs about four
+times their 10.5 uA each, which the 90 uA supply row (81.6 uA now) does not
+allow. The ramp and threshold parts fall with more ramp current or more
+swing, and either moves every bias and range row. No fix has been tried, and
+the row is printed as missed.
 
 28. Removal slack left thin by a repair without derates
 =======================================================
