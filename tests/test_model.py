@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import model  # noqa: E402
 import period_model  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 
 def blocks(charge=10e-6, discharge=10e-6, delay_high=1e-12, delay_low=1e-12, load=0.0,
@@ -257,17 +256,6 @@ def test_values_parse_and_fail_when_garbled():
         model.parse_values("model_dc: v_vl = 0.3.5\n", "model_dc:", ["v_vl"])
     with pytest.raises(model.BenchError, match="twice"):
         model.parse_values(log + "model_dc: v_vl = 0.36\n", "model_dc:", ["v_vl"])
-
-
-def test_print_table_parses_and_fails_when_garbled(tmp_path):
-    table = model.parse_print(CASES / "model" / "bank_codes.txt", 2)
-    assert table.shape == (4, 2)
-    assert table[3, 1] == pytest.approx(3.3e-12)
-    for name, message in (("bank_codes_gap.txt", "out of order"), ("bank_codes_short.txt", "values")):
-        with pytest.raises(model.BenchError, match=message):
-            model.parse_print(CASES / "model" / name, 2)
-    with pytest.raises(model.BenchError, match="no such file"):
-        model.parse_print(tmp_path / "missing.txt", 2)
 
 
 def test_wire_loads_map_the_top_cell_nets(tmp_path):

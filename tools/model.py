@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ import numpy as np
 import measure
 import period_model
 from netlist import NetlistError, kit_cells
-from trimmed import FAILURES, Bench, BenchError, environment
+from trimmed import Bench, BenchError, environment, run_ngspice
 
 CHECK_CODES = (0, 31, 32, 63)
 DELAY_WINDOW = 2e-9
@@ -75,33 +74,11 @@ def parse_values(log, prefix, names):
     return values
 
 
-def parse_print(path, columns):
-    """Rows 'index value ...' of an ngspice print into a file, indices 0, 1, ..."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    rows = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not re.fullmatch(r"\d+", words[0]):
-            continue
-        if len(words) != columns + 1:
-            raise BenchError(f"{path}: row {words[0]} has {len(words) - 1} values, expected {columns}")
-        if int(words[0]) != len(rows):
-            raise BenchError(f"{path}: row {words[0]} out of order")
-        try:
-            rows.append([float(word) for word in words[1:]])
-        except ValueError:
-            raise BenchError(f"{path}: row {words[0]} is not numeric") from None
-    if not rows:
-        raise BenchError(f"{path}: no rows")
-    return np.array(rows)
-
-
 class BlockRuns:
 
-    def __init__(self, folder, header, netlist, top):
+    def __init__(self, folder, header, netlist, top, timeout):
         self.folder = folder
+        self.timeout = timeout
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.loads = wire_loads(top)
@@ -124,18 +101,7 @@ class BlockRuns:
                  *body,
                  ".end", ""]
         (run / "deck.spice").write_text("\n".join(lines))
-        try:
-            result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.spice"], cwd=run,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=1800,
-                                    stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past 1800 s") from None
-        log_path = run / "ngspice.log"
-        log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-        failure = FAILURES.search(log)
-        if result.returncode != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-            raise BenchError(f"{name}: ngspice failed ({reason}), see {log_path}")
+        log = run_ngspice(run, "deck.spice", self.timeout)
         return run, log
 
     def bank(self, coarse, vdd, v_low, v_high, slope):
@@ -300,7 +266,7 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
 
-    runs = BlockRuns(folder, header, netlist, options.top)
+    runs = BlockRuns(folder, header, netlist, options.top, options.timeout)
     blocks, cores = blocks_at_corner(runs, options.jobs, vdd)
     model = {coarse: period_model.frequencies(blocks, *cores[coarse], coarse) for coarse in (0, 1)}
 

@@ -22,6 +22,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import measure
+
 BITS = 6
 CODES = 64
 
@@ -216,12 +218,9 @@ def excursion(v_low, v_high, cap, charge, discharge, margin=0.1, overshoot=0.15)
 
 def delivered(corners, begin, end):
     """Charge that a piecewise-linear current delivers from begin to end."""
-    time = np.array([corner[0] for corner in corners])
-    current = np.array([corner[1] for corner in corners])
-    inner = (time > begin) & (time < end)
-    t = np.concatenate(([begin], time[inner], [end]))
-    i = np.interp(t, time, current)
-    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+    time = [corner[0] for corner in corners]
+    current = [corner[1] for corner in corners]
+    return measure.mean_between(time, current, begin, end) * (end - begin)
 
 
 def reversal_time(time, current, begin, end):
@@ -235,8 +234,5 @@ def reversal_time(time, current, begin, end):
     after = float(np.interp(end, time, current))
     if before * after >= 0:
         raise ModelError(f"the current does not turn between {begin:.4g} s and {end:.4g} s")
-    inner = (time > begin) & (time < end)
-    t = np.concatenate(([begin], time[inner], [end]))
-    i = np.concatenate(([before], current[inner], [after]))
-    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+    charge = measure.mean_between(time, current, begin, end) * (end - begin)
     return (charge + before * begin - after * end) / (before - after)

@@ -68,6 +68,28 @@ def conditioned_header(text, temp, vdd):
 
 
 # ---------------------------------------------------------------------------
+# ngspice in a run folder
+# ---------------------------------------------------------------------------
+
+def run_ngspice(run, deck, timeout):
+    """Run deck in folder run, one thread, and return its log. A non-zero
+    exit or an error line in the log fails the run."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", deck], cwd=run, env=env,
+                                timeout=timeout, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{run.name}: ngspice ran past {timeout:g} s") from None
+    log_path = run / "ngspice.log"
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    failure = FAILURES.search(log)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+        raise BenchError(f"{run.name}: ngspice failed ({reason}), see {log_path}")
+    return log
+
+
+# ---------------------------------------------------------------------------
 # One transient run
 # ---------------------------------------------------------------------------
 
@@ -127,18 +149,7 @@ class Bench:
         waveform = run / "clock.txt"
         waveform.unlink(missing_ok=True)
 
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "trimmed.spice"],
-                                    cwd=run, env=env, timeout=options.timeout,
-                                    stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{run.name}: ngspice ran past {options.timeout:g} s") from None
-        log = (run / "ngspice.log").read_text(errors="replace") if (run / "ngspice.log").is_file() else ""
-        failure = FAILURES.search(log)
-        if result.returncode != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-            raise BenchError(f"{run.name}: ngspice failed ({reason}), see {run / 'ngspice.log'}")
+        run_ngspice(run, "trimmed.spice", options.timeout)
 
         try:
             time, (clock,) = measure.read_wrdata(waveform, count=1)
