@@ -2,7 +2,7 @@
 * harness.inc              sources and loads around the whole circuit
 * ---------------------------------------------------------------------------
 * The deck supplies vsupply (VDD of the macro), vbench (VDDB of the bench
-* cells), .param code and .param coarse.
+* cells), .param code and .param coarse, the range from 0 (fastest) to 2.
 
 * trim code to bits
 .param bit0 = {floor(code/1)  - 2*floor(code/2)}
@@ -26,16 +26,20 @@ xtin3 tin3 0 0 vddb vddb trim3 sky130_fd_sc_hd__inv_1
 xtin4 tin4 0 0 vddb vddb trim4 sky130_fd_sc_hd__inv_1
 xtin5 tin5 0 0 vddb vddb trim5 sky130_fd_sc_hd__inv_1
 
-* range select through a kit inverter
-etinc tinc 0 vddb 0 {1 - coarse}
-xtinc tinc 0 0 vddb vddb coarse sky130_fd_sc_hd__inv_1
+* range to its thermometer pins, through kit inverters
+.param coarse0 = {min(coarse, 1)}
+.param coarse1 = {floor(coarse/2)}
+etinc0 tinc0 0 vddb 0 {1 - coarse0}
+etinc1 tinc1 0 vddb 0 {1 - coarse1}
+xtinc0 tinc0 0 0 vddb vddb coarse0 sky130_fd_sc_hd__inv_1
+xtinc1 tinc1 0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 
 * reference through its source impedance
 vref  vref_src 0 0.6
 rref  vref_src vref 5k
 
 * macro
-xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse clk weyro
+xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1 clk weyro
 
 * converter load on CLK
 cclk  clk 0 100f

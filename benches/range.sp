@@ -1,4 +1,4 @@
-range: whole circuit at code 0 of the fast range and code 63 of the slow range
+range: whole circuit at code 0 of the fastest range and code 63 of the slowest
 * ---------------------------------------------------------------------------
 * range.sp                 untrimmed range of the trim bank
 * ---------------------------------------------------------------------------
@@ -15,26 +15,28 @@ vbench  vddb 0 {vdd}
 * below VL.
 .ic v(xdut.ramp)=0.2
 
+* The slowest setting runs near 480 ns a period at ff with passives high, so
+* 14 us leaves 15 whole periods after 4 us of settling.
 .options method=gear
-.tran 1n 12u
+.tran 1n 14u
 .save v(clk) v(vdd)
 
 .control
 
-* fast range, code 0
+* fastest range, code 0
 alterparam code = 0
 alterparam coarse = 0
 reset
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_first when v(clk)=$&half rise=1  td=4u
-meas tran t_last  when v(clk)=$&half rise=21 td=4u
-let freq_mhz = 20 / (t_last - t_first) / 1e6
+meas tran t_last  when v(clk)=$&half rise=16 td=4u
+let freq_mhz = 15 / (t_last - t_first) / 1e6
 set freq_code0_mhz = $&freq_mhz
 
-* slow range, code 63
+* slowest range, code 63
 alterparam code = 63
-alterparam coarse = 1
+alterparam coarse = 2
 reset
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2

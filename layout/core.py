@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 N_PLATES = 4
-PLATE    = 13.1           # um, side of each timing plate, w = l in core.spice
-N_COARSE = 59
+PLATE    = 11.85          # um, side of each timing plate, w = l in core.spice
+N_COARSE = 60             # units of each of the two coarse capacitors
 
 # ---------------------------------------------------------------------------
 # Array and rules, in nm
@@ -20,7 +20,7 @@ N_COARSE = 59
 BITS          = 6
 INNER_COLUMNS = 8         # bit 3 fills the centre row, bit 4 the next pair of rows
 LSB_COLUMNS   = 2
-UNIT          = 2640      # capm side, w = l = 2.64 in core.spice
+UNIT          = 2400      # capm side, w = l = 2.40 in core.spice
 PLATE_MARGIN  = 140       # met3 around capm (capm.3)
 UNRELATED_M3  = 1340      # capm to met3 of another net (capm.11 in Magic's rules)
 GUARD         = 400       # VSS met3 between columns
@@ -57,9 +57,10 @@ LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44)
           "met4": (71, 20), "capm": (89, 44), "met2.label": (69, 5), "met3.label": (70, 5),
           "met4.label": (71, 5)}
 
-NETS  = [f"B{bit}" for bit in range(BITS)] + ["BC"]
-LEFT  = ["B0", "B1", "B2", "B3"]          # ports at the left edge
-RIGHT = ["B4", "B5", "BC"]                # buses at the right edge, innermost first
+COARSE = ["BC0", "BC1"]
+NETS   = [f"B{bit}" for bit in range(BITS)] + COARSE
+LEFT   = ["B0", "B1", "B2", "B3"]         # ports at the left edge
+RIGHT  = ["B4", "B5"] + COARSE            # buses at the right edge, innermost first
 EMPTY = "-"                               # a slot with VSS met3 and no capm
 
 # Bits 0 to 2 sit in a block of their own next to the left ports, so that the
@@ -76,31 +77,31 @@ RISING    = {"B3": 0, "B2": 1}     # rows above the centre row whose units rise
 def inner_block(coarse):
     """Bits 3 to 5 and the coarse units around the block's centre: {(row, column): net}.
 
-    Columns run from -INNER_COLUMNS/2 to INNER_COLUMNS/2 - 1, so slot (r, c)
-    mirrors (-r, -1 - c). Full rows are point-symmetric and hold one net each.
-    The outermost pair of rows may be partly filled, from the right in both
-    rows so that its units lie next to the RAMP spine.
+    Columns run from -INNER_COLUMNS/2 to INNER_COLUMNS/2 - 1. Bit 3 fills the
+    centre row, and every later group takes whole pairs of rows r and -r, so
+    each group is centred on the block. The outermost pair of a group may be
+    partly filled, from the right in both rows so that its units lie next to
+    the RAMP spine, and the rest of that pair holds dummies.
     """
-    groups = [(f"B{bit}", 2**bit) for bit in range(3, BITS)] + [("BC", coarse)]
-    count = sum(size for _, size in groups)
+    groups = [(f"B{bit}", 2**bit) for bit in range(4, BITS)] + [(net, coarse) for net in COARSE]
     half = INNER_COLUMNS // 2
-    half_rows = 0
-    while (2 * half_rows + 1) * INNER_COLUMNS < count:
-        half_rows += 1
+    slots = {(0, column): "B3" for column in range(-half, half)}
+    if 2**3 != INNER_COLUMNS:
+        raise SystemExit("core: bit 3 must fill the centre row")
 
-    order = []
-    for column in range(half):
-        order += [(0, column), (0, -1 - column)]
-    for row in range(1, half_rows):
-        for column in range(-half, half):
-            order += [(row, column), (-row, -1 - column)]
-    if half_rows:
-        for column in range(half - 1, -half - 1, -1):
-            order += [(half_rows, column), (-half_rows, column)]
-
-    nets = [net for net, size in groups for _ in range(size)]
-    nets += ["VSS"] * (len(order) - len(nets))
-    return dict(zip(order, nets)), half_rows
+    row = 1
+    for net, size in groups:
+        if size % 2:
+            raise SystemExit(f"core: {net} has {size} units, an even count is needed")
+        left = size
+        while left:
+            across = min(INNER_COLUMNS, left // 2)
+            for column in range(-half, half):
+                net_here = net if column >= half - across else "VSS"
+                slots[(row, column)] = slots[(-row, column)] = net_here
+            left -= 2 * across
+            row += 1
+    return slots, row - 1
 
 
 def array(coarse):

@@ -284,12 +284,24 @@ def test_half_step_needs_a_bracket():
 # Range rule
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("probe, expected", [(4.01e6, 1), (3.99e6, 0), (4.0e6, 0)])
-def test_slow_range_when_probe_runs_fast(probe, expected):
-    assert measure.slow_range(probe, 4.0e6) == expected
+def probes(*values):
+    return lambda chosen: values[chosen]
 
 
-@pytest.mark.parametrize("probe", [0.0, -4.1e6, float("nan")])
-def test_slow_range_refuses_a_bad_probe(probe):
+@pytest.mark.parametrize("values, expected", [
+    ((3.99e6, 3.5e6, 3.0e6), 0),
+    ((4.0e6, 3.5e6, 3.0e6), 0),
+    ((4.01e6, 3.99e6, 3.5e6), 1),
+    ((4.5e6, 4.01e6, 3.7e6), 2),
+    ((4.9e6, 4.6e6, 4.2e6), 2),
+])
+def test_range_moves_up_while_the_probe_runs_fast(values, expected):
+    chosen, tried = measure.search_range(probes(*values), 4.0e6)
+    assert chosen == expected
+    assert tried == {k: values[k] for k in range(expected + 1)}
+
+
+@pytest.mark.parametrize("values", [(0.0, 3.9e6, 3.8e6), (4.1e6, -4.1e6, 3.8e6), (4.1e6, 4.05e6, float("nan"))])
+def test_range_search_refuses_a_bad_probe(values):
     with pytest.raises(MeasureError):
-        measure.slow_range(probe)
+        measure.search_range(probes(*values))

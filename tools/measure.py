@@ -179,13 +179,24 @@ def error_pct(value, reference):
 # Trim search
 # ---------------------------------------------------------------------------
 
-def slow_range(probe_freq, target=4.0e6):
-    """The search's range rule: 1 (slow range) when the oscillator at the
-    probe code of the fast range still runs above the target, else 0. A count
-    equal to the target keeps the fast range."""
-    if not np.isfinite(probe_freq) or probe_freq <= 0:
-        raise MeasureError(f"probe frequency {probe_freq!r} is not a positive number")
-    return int(probe_freq > target)
+RANGES = 3
+
+
+def search_range(probe_freq: Callable[[int], float], target=4.0e6, ranges=RANGES):
+    """The search's range rule: start in range 0 and move up one range while
+    the oscillator at the probe code still runs above the target. A count
+    equal to the target stays. Returns the range and the probe frequency of
+    each range tried, {range: Hz}."""
+    probes = {}
+    chosen = 0
+    while True:
+        freq = probe_freq(chosen)
+        if not np.isfinite(freq) or freq <= 0:
+            raise MeasureError(f"probe frequency {freq!r} of range {chosen} is not a positive number")
+        probes[chosen] = freq
+        if freq <= target or chosen == ranges - 1:
+            return chosen, probes
+        chosen += 1
 
 
 @dataclass

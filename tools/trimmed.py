@@ -183,9 +183,9 @@ def main():
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}", file=sys.stderr)
 
     # range by the search's own rule, then the fine code on the transistors
-    probe = bench.frequency(0, PROBE, TRIM_TEMP, TRIM_VDD)
-    coarse = measure.slow_range(probe, TARGET_HZ)
-    known = {PROBE: probe} if coarse == 0 else {}
+    coarse, probes = measure.search_range(
+        lambda chosen: bench.frequency(chosen, PROBE, TRIM_TEMP, TRIM_VDD), TARGET_HZ)
+    known = {PROBE: probes[coarse]}
 
     def fine(code):
         if code not in known:
@@ -212,13 +212,15 @@ def main():
 
     with open(bench.folder / "trimmed.csv", "w") as table:
         table.write("coarse,code,temp_c,vdd_v,freq_hz\n")
-        table.write(f"0,{PROBE},{TRIM_TEMP},{TRIM_VDD},{probe:.6e}\n")
+        for chosen, freq in probes.items():
+            table.write(f"{chosen},{PROBE},{TRIM_TEMP},{TRIM_VDD},{freq:.6e}\n")
         for code, freq in trim.calls:
             table.write(f"{coarse},{code},{TRIM_TEMP},{TRIM_VDD},{freq:.6e}\n")
         for (temp, vdd), freq in results.items():
             table.write(f"{coarse},{trim.code},{temp},{vdd},{freq:.6e}\n")
 
-    print(f"probe_mhz = {probe / 1e6:.5f}")
+    for chosen, freq in probes.items():
+        print(f"probe{chosen}_mhz = {freq / 1e6:.5f}")
     print(f"coarse = {coarse}")
     print(f"code = {trim.code}")
     print(f"freq_mhz = {trim.freq / 1e6:.5f}")
