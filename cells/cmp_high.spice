@@ -42,15 +42,15 @@ xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=6   ad=0.87  as
 
 * clamp
 * While the ramp sits below VH, xcl2 takes the mirror's excess from D2 into
-* TAIL, so D2 rests about 0.2 V above its trip level instead of at VDD, and
+* TAIL, so D2 rests a little above its trip level instead of at VDD, and
 * xin_h keeps its balanced current. xcl1 and xcl2 are a matched pair, so at
-* the trip each carries the same 50 nA from its side and adds no offset. CG
-* collapses to VSS at ss_cold and 1.62 V, where the clamp then rests about
-* 0.25 V above trip. Wells tied to the sources would keep CG up there, but
-* at ff and 125 C xcl1 then runs with 30 mV across it and the offset reaches
-* -3.5 mV.
-xcl1    CG    CG   D1   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xcl2    TAIL  CG   D2   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* the trip each carries the same 50 nA from its side and adds no offset.
+* Both wells sit on D1, which equals D2 at the trip. With the wells on VDD the
+* body effect pulled CG to VSS at 1.62 V, the clamp rested far above the trip
+* and the delay grew 0.9 ns at ss. At 0.5 um length DIBL let xcl2, with 1 V
+* across it, carry several times xcl1's current at ff and 125 C (-3.5 mV).
+xcl1    CG    CG   D1   D1  sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
+xcl2    TAIL  CG   D2   D1  sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=16  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------

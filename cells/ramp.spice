@@ -12,8 +12,10 @@ xsrc1   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  p
 xsrc2   SRC  PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * charge steering, dump to ground keeps the source in saturation between phases
-xchg    RAMP UPB SRC VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdumpp  VSS  UP  SRC VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt switches, because a regular pfet needs about 1.15 V of Vsg at ss and
+* held SRC there, which left the source 0.1 V of headroom at 1.62 V.
+xchg    RAMP UPB SRC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdumpp  VSS  UP  SRC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink reference, one unit into an nfet diode, sink of two diode copies
 * The 1:2 step saves a unit of supply current. 10/10 nfets keep the ID/IC

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 N_PLATES = 4
-PLATE    = 11.85          # um, side of each timing plate, w = l in core.spice
+PLATE    = 11.70          # um, side of each timing plate, w = l in core.spice
 N_COARSE = 60             # units of each of the two coarse capacitors
 
 # ---------------------------------------------------------------------------
@@ -29,8 +29,8 @@ PITCH_X       = UNIT + 2 * UNRELATED_M3 + GUARD
 PITCH_Y       = UNIT + 2 * UNRELATED_M3 + CHANNEL
 VIA           = 200       # via2 and via3
 VIA3_PITCH    = 400
-VIA3_COUNT    = 6
-STRAP         = 2400      # met4 over each row, inside capm to keep off the channels
+VIA3_COUNT    = 5
+STRAP         = 2160      # met4 over each row, inside capm to keep off the channels
 WIRE          = 300       # met2 tracks, stubs, buses and shields
 STUB_VIA      = 240       # capm edge to the via2 of a stub (capm.5 asks 140)
 TAB           = 400       # met3 from a plate out to its via2
