@@ -8,16 +8,17 @@ weyro trim search co-simulated with the transistor oscillator
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-* The search takes at most a partial window, the range window, six bit
-* windows and two final windows, 10 x 4 = 40 reference cycles (40 us at
+* The search takes at most a partial window, two range windows, six bit
+* windows and two final windows, 11 x 4 = 44 reference cycles (44 us at
 * 1 MHz). START and the window gate each pass a two-flop synchroniser and an
 * edge detector, and DONE is one more register, about 7 oscillator cycles or
-* 2.4 us at 2.9 MHz. DONE is therefore high by t_start + 42.5 us. The
-* frequency is measured over 10 whole periods in the 4.5 us that follow.
+* 2.8 us at 2.5 MHz, where the slowest code 63 is planned at tt. DONE is
+* therefore high by t_start + 47 us. The frequency is measured over 10 whole
+* periods in the 4.5 us that follow.
 
 .param t_reset  = 1u
 .param t_start  = 4u
-.param t_done   = {t_start + 42.5u}
+.param t_done   = {t_start + 47u}
 .param t_settle = 0.5u
 .param t_stop   = {t_done + t_settle + 4.5u}
 
@@ -34,7 +35,7 @@ rref     vref_src vref 5k
 * Device under test and its load
 * ---------------------------------------------------------------------------
 
-xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse clk weyro
+xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1 clk weyro
 cclk  clk 0 100f
 xload clk 0 0 vddb vddb clk_load sky130_fd_sc_hd__inv_4
 
@@ -54,9 +55,10 @@ vstart start 0 pwl(0 0 {t_start} 0 {t_start + 2n} {vdd} {t_start + 1u} {vdd} {t_
 
 * The vector order must match trim_search_cosim: MSB first in each list.
 ain   [ref_clk clk rst_n start] [ref_d osc_d rst_n_d start_d] to_logic
-adut  [ref_d osc_d rst_n_d start_d] [done_d coarse_d code5 code4 code3 code2 code1 code0] search
-atrim [coarse_d code0 code1 code2 code3 code4 code5]
-+     [drivec drive0 drive1 drive2 drive3 drive4 drive5] to_pin
+adut  [ref_d osc_d rst_n_d start_d]
++     [done_d coarse1_d coarse0_d code5 code4 code3 code2 code1 code0] search
+atrim [coarse0_d coarse1_d code0 code1 code2 code3 code4 code5]
++     [drivec0 drivec1 drive0 drive1 drive2 drive3 drive4 drive5] to_pin
 adone [done_d] [done_level] to_level
 
 .model search   d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim.vvp"] delay=0.1n
@@ -77,8 +79,10 @@ xtrim_a4 drive4 0 0 vddb vddb mid4  sky130_fd_sc_hd__inv_1
 xtrim_b4 mid4   0 0 vddb vddb trim4 sky130_fd_sc_hd__inv_1
 xtrim_a5 drive5 0 0 vddb vddb mid5  sky130_fd_sc_hd__inv_1
 xtrim_b5 mid5   0 0 vddb vddb trim5 sky130_fd_sc_hd__inv_1
-xtrim_ac drivec 0 0 vddb vddb midc  sky130_fd_sc_hd__inv_1
-xtrim_bc midc   0 0 vddb vddb coarse sky130_fd_sc_hd__inv_1
+xtrim_ac0 drivec0 0 0 vddb vddb midc0   sky130_fd_sc_hd__inv_1
+xtrim_bc0 midc0   0 0 vddb vddb coarse0 sky130_fd_sc_hd__inv_1
+xtrim_ac1 drivec1 0 0 vddb vddb midc1   sky130_fd_sc_hd__inv_1
+xtrim_bc1 midc1   0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------------------
 * Run and measure
@@ -96,7 +100,7 @@ xtrim_bc midc   0 0 vddb vddb coarse sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk done_level vdd trim0 trim1 trim2 trim3 trim4 trim5 coarse
+save clk done_level vdd trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
 run
 
 * DONE must be high over the whole frequency window
@@ -119,9 +123,15 @@ meas tran level2 find v(trim2)  at=$&t_end
 meas tran level3 find v(trim3)  at=$&t_end
 meas tran level4 find v(trim4)  at=$&t_end
 meas tran level5 find v(trim5)  at=$&t_end
-meas tran level_c find v(coarse) at=$&t_end
+meas tran level_c0 find v(coarse0) at=$&t_end
+meas tran level_c1 find v(coarse1) at=$&t_end
 let code = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half) + 8 * (level3 gt half) + 16 * (level4 gt half) + 32 * (level5 gt half)
-let coarse = level_c gt half
+
+* range index from the thermometer pins, -1 for COARSE 10
+let pin0 = level_c0 gt half
+let pin1 = level_c1 gt half
+let thermometer = 1 - pin1 * (1 - pin0)
+let coarse = thermometer * (pin0 + pin1) - (1 - thermometer)
 print code
 print coarse
 .endc

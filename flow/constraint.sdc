@@ -14,8 +14,8 @@ set load_pf      0.005
 
 create_clock -name REF_CLK -period $ref_period [get_ports REF_CLK]
 
-# The fast range reaches about 5.5 MHz at the fast corner, so 10 MHz leaves
-# margin.
+# The fastest range reaches a little over 6 MHz at the fast corner, so 10 MHz
+# leaves margin.
 create_clock -name OSC_CLK -period $osc_period [get_ports OSC_CLK]
 
 # Only the window gate crosses, through a two-flop synchroniser.
@@ -45,7 +45,7 @@ set_false_path -from $async_inputs
 # ---------------------------------------------------------------------------
 
 # to the switch drivers and the fuse logic
-set outputs [get_ports {TRIM[*] COARSE DONE}]
+set outputs [get_ports {TRIM[*] COARSE[*] DONE}]
 set_load $load_pf $outputs
 set_output_delay -clock OSC_CLK -max [expr {$output_share * $osc_period}] $outputs
 set_output_delay -clock OSC_CLK -min 0.0 $outputs

@@ -13,7 +13,7 @@ module trim_search #(
     input  logic       OSC_CLK,
     input  logic       RST_N,
     input  logic       START,
-    output logic       COARSE,
+    output logic [1:0] COARSE,
     output logic [5:0] TRIM,
     output logic       DONE
 );
@@ -28,7 +28,8 @@ module trim_search #(
     typedef enum logic [2:0] {
         IDLE,
         ALIGN,
-        RANGE,
+        RANGE_FAST,
+        RANGE_MIDDLE,
         SEARCH,
         MEASURE_CODE,
         MEASURE_UPPER,
@@ -130,7 +131,7 @@ module trim_search #(
     logic                  load_trim;
     logic [5:0]            next_trim;
     logic                  load_coarse;
-    logic                  next_coarse;
+    logic [1:0]            next_coarse;
 
     assign too_fast       = count > TARGET_COUNT;
     assign decided        = too_fast ? TRIM : (TRIM & ~probe);
@@ -156,15 +157,20 @@ module trim_search #(
 
                 // discard the partial window
                 ALIGN: begin
-                    if (window_edge) state <= RANGE;
+                    if (window_edge) state <= RANGE_FAST;
                 end
 
-                // slow range if the fast range is still too fast at the probe
-                RANGE: begin
+                // next range while the probe code is still too fast
+                RANGE_FAST: begin
                     if (window_edge) begin
-                        state <= SEARCH;
+                        if (too_fast) state <= RANGE_MIDDLE;
+                        else          state <= SEARCH;
                         probe <= 6'b100000;
                     end
+                end
+
+                RANGE_MIDDLE: begin
+                    if (window_edge) state <= SEARCH;
                 end
 
                 // keep a bit while the oscillator is still too fast
@@ -215,14 +221,22 @@ module trim_search #(
                     load_trim   = 1'b1;
                     next_trim   = PROBE;
                     load_coarse = 1'b1;
-                    next_coarse = 1'b0;
+                    next_coarse = 2'b00;
                 end
 
-                RANGE: begin
+                // the probe code stays for the middle range's window
+                RANGE_FAST: begin
+                    load_trim   = !too_fast;
+                    next_trim   = 6'b100000;
+                    load_coarse = 1'b1;
+                    next_coarse = too_fast ? 2'b01 : 2'b00;
+                end
+
+                RANGE_MIDDLE: begin
                     load_trim   = 1'b1;
                     next_trim   = 6'b100000;
                     load_coarse = 1'b1;
-                    next_coarse = too_fast;
+                    next_coarse = too_fast ? 2'b11 : 2'b01;
                 end
 
                 SEARCH: begin
@@ -254,7 +268,7 @@ module trim_search #(
     always_ff @(posedge OSC_CLK) begin
         if (!osc_rst_n) begin
             TRIM   <= 6'd0;
-            COARSE <= 1'b0;
+            COARSE <= 2'b00;
         end else begin
             if (load_trim)   TRIM   <= next_trim;
             if (load_coarse) COARSE <= next_coarse;

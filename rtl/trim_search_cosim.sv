@@ -8,11 +8,11 @@
 // first node in each bracket list of the instance is the vector's MSB.
 module trim_search_cosim (
     input  logic [3:0] inputs,   // REF_CLK OSC_CLK RST_N START
-    output logic [7:0] outputs   // DONE COARSE TRIM[5:0]
+    output logic [8:0] outputs   // DONE COARSE[1:0] TRIM[5:0]
 );
 
     logic [5:0] trim;
-    logic       coarse;
+    logic [1:0] coarse;
     logic       done;
 
     trim_search #(.WINDOW(4), .TARGET(16)) search (

@@ -72,9 +72,11 @@ def test_two_figure_lines_fail():
         logic.parse_log(text, BENCH)
 
 
-def test_reset_log_missing_a_phase_fails():
-    text = reset_log().replace("phase production done_after_restart\n", "")
-    with pytest.raises(logic.LogicError, match="production done_after_restart"):
+@pytest.mark.parametrize("phase", ["production done_after_slowest_restart",
+                                   "reduced reset_in_middle_search"])
+def test_reset_log_missing_a_phase_fails(phase):
+    text = reset_log().replace(f"phase {phase}\n", "")
+    with pytest.raises(logic.LogicError, match=phase):
         logic.parse_log(text, RESET)
 
 

@@ -34,8 +34,11 @@ class Bench:
 
 PHASES = tuple(f"{run} {phase}"
                for run in ("reduced", "production")
-               for phase in ("reset_seen", "done_first", "reset_in_search",
-                             "done_after_restart", "done_after_second_start"))
+               for phase in ("reset_seen", "done_first",
+                             "reset_in_fastest_search", "done_after_fastest_restart",
+                             "reset_in_middle_search", "done_after_middle_restart",
+                             "reset_in_slowest_search", "done_after_slowest_restart",
+                             "done_after_second_start"))
 
 BENCHES = {
     "bench": Bench("tb_trim_search", Path("tests/rtl/tb_trim_search.sv"), "failures"),

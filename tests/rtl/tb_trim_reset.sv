@@ -11,14 +11,15 @@ module reset_harness #(
     parameter real   PHASE_NS = 137.5
 );
 
-    localparam real REF_NS = 1000.0;
-    localparam int  LIMIT  = 10 * WINDOW + 3;
+    localparam real REF_NS  = 1000.0;
+    localparam real GOAL_NS = REF_NS * WINDOW / TARGET;
+    localparam int  LIMIT   = 11 * WINDOW + 3;
 
     logic       ref_clk = 1'b0;
     logic       osc_clk = 1'b0;
     logic       rst_n;
     logic       start   = 1'b0;
-    logic       coarse;
+    logic [1:0] coarse;
     logic [5:0] trim;
     logic       done;
 
@@ -44,13 +45,24 @@ module reset_harness #(
     // Clocks
     // =======================================================================
 
-    // tt figures of the bank and range benches, 4.000 MHz near fast code 50
-    function automatic real period_ns(input logic range, input logic [5:0] code);
+    // provisional tt values of the search bench's model
+    function automatic real period_ns(input logic [1:0] pins, input logic [5:0] code);
         real units;
-        if ($isunknown(range)) range = 1'b0;
-        if ($isunknown(code))  code  = 6'd0;
-        units = 117.0 + code + 0.13 * (63 - code) + (range ? 59.0 : 0.13 * 59.0);
-        return (1.19 * units + 40.0) / speed;
+        if ($isunknown(pins)) pins = 2'b00;
+        if ($isunknown(code)) code = 6'd0;
+        units = 91.0 + code + 0.15 * (63 - code)
+              + (pins[0] ? 60.0 : 0.15 * 60.0) + (pins[1] ? 60.0 : 0.15 * 60.0);
+        return (1.30 * units + 44.0) / speed;
+    endfunction
+
+    function automatic logic [1:0] range_pins(input int range);
+        return {range >= 2, range >= 1};
+    endfunction
+
+    // A die with the target at code 32 of a range trims in that range,
+    // because adjacent ranges overlap.
+    function automatic real range_speed(input int range);
+        return period_ns(range_pins(range), 6'd32) * speed / GOAL_NS;
     endfunction
 
     always #(REF_NS / 2.0) ref_clk = ~ref_clk;
@@ -74,13 +86,13 @@ module reset_harness #(
     // =======================================================================
 
     // every X or Z output bit at an edge of either clock is one unknown
-    logic [7:0] outputs;
+    logic [8:0] outputs;
 
     always @(posedge ref_clk or negedge ref_clk or posedge osc_clk or negedge osc_clk)
         if (watching) begin
             outputs = {coarse, trim, done};
             samples++;
-            for (int index = 0; index < 8; index++)
+            for (int index = 0; index < 9; index++)
                 if ($isunknown(outputs[index])) unknown++;
         end
 
@@ -111,13 +123,43 @@ module reset_harness #(
     // Phases
     // =======================================================================
 
+    // reset in the middle of a search of one range, then a restart there
+    task automatic reset_and_restart(input int range, input string name);
+        bit reached;
+
+        speed = range_speed(range);
+        repeat (WINDOW / 2 + 1) @(posedge ref_clk);
+        pulse_start();
+        repeat (5 * WINDOW) @(posedge ref_clk);
+        #313;
+        check(done === 1'b0 && coarse === range_pins(range) && trim !== 6'd0,
+              $sformatf("not in a %s-range search when reset", name));
+        rst_n = 1'b0;
+        #1;
+        check(done === 1'b0, "DONE not cleared at once by reset");
+        @(posedge osc_clk);
+        #1;
+        check(trim === 6'd0 && coarse === 2'b00, "TRIM or COARSE not cleared on the first OSC_CLK rise of reset");
+        repeat (2 * WINDOW) @(posedge ref_clk);
+        check({coarse, trim, done} === 9'd0, "outputs moved while reset was held");
+        #389 rst_n = 1'b1;
+        $display("phase %s reset_in_%s_search", LABEL, name);
+
+        repeat (3) @(posedge ref_clk);
+        pulse_start();
+        wait_done(reached);
+        check(reached, $sformatf("no DONE after the restart in the %s range", name));
+        check(coarse === range_pins(range), $sformatf("restart did not reach the %s range", name));
+        if (reached) $display("phase %s done_after_%s_restart", LABEL, name);
+    endtask
+
     initial begin
         bit reached;
 
         // power-up reset with both clocks running
         rst_n = 1'b0;
         repeat (3 + WINDOW / 4) @(posedge ref_clk);
-        check({coarse, trim, done} === 8'd0, "outputs not cleared by power-up reset");
+        check({coarse, trim, done} === 9'd0, "outputs not cleared by power-up reset");
         #389 rst_n = 1'b1;
         @(posedge osc_clk);
         watching = 1'b1;
@@ -130,31 +172,9 @@ module reset_harness #(
         check(reached, "no DONE after the first START");
         if (reached) $display("phase %s done_first", LABEL);
 
-        // reset in the middle of a slow-range search
-        speed = 1.2;
-        repeat (WINDOW / 2 + 1) @(posedge ref_clk);
-        pulse_start();
-        repeat (5 * WINDOW) @(posedge ref_clk);
-        #313;
-        check(done === 1'b0 && coarse === 1'b1 && trim !== 6'd0, "not in a slow-range search when reset");
-        rst_n = 1'b0;
-        #1;
-        check(done === 1'b0, "DONE not cleared at once by reset");
-        @(posedge osc_clk);
-        #1;
-        check(trim === 6'd0 && coarse === 1'b0, "TRIM or COARSE not cleared on the first OSC_CLK rise of reset");
-        repeat (2 * WINDOW) @(posedge ref_clk);
-        check({coarse, trim, done} === 8'd0, "outputs moved while reset was held");
-        #389 rst_n = 1'b1;
-        $display("phase %s reset_in_search", LABEL);
-
-        // restart after the reset
-        repeat (3) @(posedge ref_clk);
-        pulse_start();
-        wait_done(reached);
-        check(reached, "no DONE after the restart");
-        check(coarse === 1'b1, "restart did not reach the slow range");
-        if (reached) $display("phase %s done_after_restart", LABEL);
+        reset_and_restart(0, "fastest");
+        reset_and_restart(1, "middle");
+        reset_and_restart(2, "slowest");
 
         // START again during a search must not restart it
         speed = 1.0;
