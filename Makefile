@@ -47,7 +47,7 @@ flow:
 # ---------------------------------------------------------------------------
 
 # whole circuit at code 32, frequency and supply current
-osc:
+osc: layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 # error-and-noise model against the transistors, and the jitter estimate
@@ -81,8 +81,8 @@ review: trim-rate
 	        --res $$passives --cap $$passives || exit 1; \
 	done; done
 
-# block benches at the corner crossings and range at the six pairings, with
-# the core extracted
+# block benches at the corner crossings, and the range, overlap and trimmed
+# benches at the six pairings, with the core extracted
 crossings: deps layout
 	signoff extract signoff/core.toml core
 	mkdir -p build/crossings
@@ -94,12 +94,17 @@ crossings: deps layout
 
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-picture
+.PHONY: klayout-module layout layout-picture
+
+# klayout module of the drawing script, installed where the interpreter lacks it
+klayout-module:
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	    $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check klayout
+	@$(PYTHON_EXE) -c "import klayout.db" || \
+	    { echo "layout: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 
 # the core's GDS, always redrawn because a planted fault edits the script
-layout:
-	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
-	    { echo "layout: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
+layout: klayout-module
 	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
 
 layout-picture: layout

@@ -85,10 +85,70 @@ def test_drawn_cell_without_extraction_fails(tmp_path):
 
 def test_configuration_names_the_drawn_core():
     _, _, drawn = pairing_run.library_cells()
-    assert drawn == {"core"}
+    assert drawn == {"core": "build/gds/core.gds"}
 
 
 def test_included_files_are_made_absolute(tmp_path):
     deck = "title\n.include cells/weyro.spice\n.include /abs/x.inc\n* .include not/this\n"
     assert pairing_run.included_files(deck, root=tmp_path) == [tmp_path / "cells" / "weyro.spice",
                                                               Path("/abs/x.inc")]
+
+
+TRIMMED_OUT = """probe0_mhz = 4.61220
+probe1_mhz = 3.80017
+coarse = 1
+code = 12
+freq_mhz = 3.99811
+freq_error_pct = -0.0473
+half_step_pct = 0.1612
+drift_pct = -0.4120
+drift_pct = -0.2051
+drift_pct = 0.3377
+drift_pct = 0.6102
+supply_dev_pct = -0.3140
+supply_dev_pct = 0.1875
+"""
+
+
+def test_trimmed_figures_by_temperature_and_supply():
+    found = pairing_run.trimmed_figures(pairing_run.figures(TRIMMED_OUT))
+    assert (found["coarse"], found["code"]) == (1, 12)
+    assert found["half_step_pct"] == 0.1612
+    assert found["drift_pct"] == {-40: -0.4120, 0: -0.2051, 85: 0.3377, 125: 0.6102}
+    assert found["supply_dev_pct"] == {1.62: -0.3140, 1.98: 0.1875}
+
+
+@pytest.mark.parametrize("cut", ["drift_pct = 0.6102\n", "half_step_pct = 0.1612\n",
+                                 "supply_dev_pct = 0.1875\n"])
+def test_trimmed_figures_missing_one_fails(cut):
+    with pytest.raises(pairing_run.PairingError, match="expected"):
+        pairing_run.trimmed_figures(pairing_run.figures(TRIMMED_OUT.replace(cut, "")))
+
+
+def test_bench_cells_of_the_trimmed_bench():
+    assert "core" in pairing_run.bench_cells("trimmed")
+    with pytest.raises(pairing_run.PairingError):
+        pairing_run.bench_cells("no_such_bench")
+
+
+def test_header_without_cells_for_a_command_bench():
+    text = pairing_run.header("/pdk", "ss", "low", "low", 1.8, 27, cells=None)
+    assert ".include cells.spice" not in text
+    assert text.count(".temp ") == 1 and text.count(".param vdd=") == 1
+
+
+def test_extraction_older_than_its_layout_fails(tmp_path):
+    import os
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    extracted = tmp_path / "build" / "extracted" / "core.spice"
+    layout = tmp_path / "build" / "gds" / "core.gds"
+    extracted.write_text("* extracted core\n")
+    layout.write_text("gds")
+    os.utime(extracted, (1000, 1000))
+    os.utime(layout, (2000, 2000))
+    with pytest.raises(pairing_run.PairingError, match="older"):
+        pairing_run.cell_text(["core"], "cells/{cell}.spice", {"core": "build/gds/core.gds"}, root=tmp_path)
+    os.utime(extracted, (3000, 3000))
+    assert "extracted core" in pairing_run.cell_text(["core"], "cells/{cell}.spice",
+                                                     {"core": "build/gds/core.gds"}, root=tmp_path)

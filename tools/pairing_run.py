@@ -15,6 +15,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import trimmed
 from netlist import NetlistError, kit_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +26,8 @@ PASSIVES = ("nom", "high", "low")
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"
+                    r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
                    r"could not find a valid modelname|unknown subckt|"
                    r"no such vector|measure .* failed", re.IGNORECASE)
@@ -40,7 +42,9 @@ class PairingError(Exception):
 # ---------------------------------------------------------------------------
 
 def header(pdk_root, process, res, cap, vdd, temp, seed=1,
-           options="reltol=1e-4"):
+           options="reltol=1e-4", cells="cells.spice"):
+    """Model files, seed, temperature and supply of one pairing. A bench
+    that includes its own netlist takes cells=None."""
     if process not in PROCESSES:
         raise PairingError(f"unknown process '{process}'")
     for name, value in (("res", res), ("cap", cap)):
@@ -70,23 +74,38 @@ def header(pdk_root, process, res, cap, vdd, temp, seed=1,
         f".option seed={seed} {options}".rstrip(),
         f".temp {temp}",
         f".param vdd={vdd}",
-        ".include cells.spice",
     ]
+    if cells:
+        lines.append(f".include {cells}")
     return "\n".join(lines) + "\n"
 
 
 def library_cells(config=CONFIG):
-    """Listed cells, the schematic pattern, and the cells that are drawn."""
+    """Listed cells, the schematic pattern, and the cells that are drawn
+    with their layouts."""
     with open(config, "rb") as handle:
         settings = tomllib.load(handle)
     library = settings.get("library", {})
-    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    drawn = {cell["name"]: cell["layout"] for cell in settings.get("cell", []) if cell.get("layout")}
     return library.get("cells", []), library.get("schematic", "cells/{cell}.spice"), drawn
+
+
+def bench_cells(name, config=CONFIG):
+    """The cells that a command bench of the configuration lists."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    for bench in settings.get("bench", []):
+        if bench.get("name") == name:
+            if not bench.get("cell"):
+                raise PairingError(f"bench {name} lists no cells in {config}")
+            return list(bench["cell"])
+    raise PairingError(f"{config} has no bench {name}")
 
 
 def cell_text(cells, pattern, drawn=(), root=ROOT):
     """Netlists of the cells, a drawn cell's from its extraction
-    (signoff extract writes build/extracted/CELL.spice)."""
+    (signoff extract writes build/extracted/CELL.spice). drawn may map a
+    cell to its layout, which must then be no newer than the extraction."""
     parts = []
     for cell in cells:
         if cell in drawn:
@@ -94,6 +113,9 @@ def cell_text(cells, pattern, drawn=(), root=ROOT):
             if not path.is_file():
                 raise PairingError(f"cell '{cell}' is drawn but {path} does not exist; "
                                    f"run signoff extract first")
+            layout = root / drawn[cell] if isinstance(drawn, dict) else None
+            if layout and layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+                raise PairingError(f"{path} is older than {layout}; run signoff extract again")
         else:
             path = root / pattern.format(cell=cell)
             if not path.is_file():
@@ -149,7 +171,11 @@ def errors(log_text):
     return [line.strip() for line in log_text.splitlines() if ERROR.search(line)]
 
 
-def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
+def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
+        netlist=None, folder=None):
+    """Run deck at one pairing and return its figures. netlist, the text of
+    the cells, replaces the listed cells; folder replaces the run folder
+    under build/pairings."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
         raise PairingError("PDK_ROOT is not set or holds no sky130A")
@@ -163,10 +189,13 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
     listed, pattern, drawn = library_cells()
     deck_text = deck.read_text()
     text = compose(deck_text, header(pdk_root, process, res, cap, vdd, temp), vdd)
-    folder = (ROOT / "build" / "pairings" / deck.stem
-              / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
+    if folder is None:
+        folder = (ROOT / "build" / "pairings" / deck.stem
+                  / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = cell_text(cells or listed, pattern, drawn)
+    if netlist is None:
+        netlist = cell_text(cells or listed, pattern, drawn)
     sources = [netlist, deck_text]
     sources += [path.read_text() for path in included_files(deck_text) if path.is_file()]
     (folder / "cells.spice").write_text(netlist + "\n" + kit_cells(sources))
@@ -175,6 +204,7 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
 
     try:
         result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"),
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise PairingError(f"ngspice ran longer than {timeout} s in {folder}")
@@ -185,6 +215,64 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800):
         detail = problems[0] if problems else f"exit status {result.returncode}"
         raise PairingError(f"ngspice failed in {folder}: {detail}")
     return figures(log)
+
+
+# ---------------------------------------------------------------------------
+# trimmed bench
+# ---------------------------------------------------------------------------
+
+def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1800):
+    """Run tools/trimmed.py at one pairing with the given cells' text, as
+    signoff would run it, and return its figures. jobs sets the bench's own
+    parallel runs."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
+        raise PairingError("PDK_ROOT is not set or holds no sky130A")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(pdk_root, process, res, cap, vdd, temp, cells=None))
+    (folder / "cells.spice").write_text(netlist)
+    environment = dict(os.environ, OMP_NUM_THREADS="1",
+                       SIGNOFF_DIR=str(folder),
+                       SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                       SIGNOFF_CORNER=f"{process}_res{res}_cap{cap}",
+                       SIGNOFF_PROCESS=process, SIGNOFF_RES=res, SIGNOFF_CAP=cap,
+                       SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
+    command = [sys.executable, str(ROOT / "tools" / "trimmed.py"), "--jobs", str(jobs),
+               "--timeout", str(timeout)]
+
+    # three probes, seven bisection steps and six conditions at most
+    whole = timeout * 16
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
+                                text=True, timeout=whole)
+    except subprocess.TimeoutExpired:
+        raise PairingError(f"the trimmed bench ran longer than {whole} s in {folder}")
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or [f"exit status {result.returncode}"])[-1]
+        raise PairingError(f"the trimmed bench failed in {folder}: {last}")
+    return figures(result.stdout)
+
+
+def trimmed_figures(found):
+    """The trimmed bench's figures by name, with drift by temperature and
+    supply deviation by supply, in the order that the bench runs them."""
+    values = {}
+    for name, value in found:
+        values.setdefault(name, []).append(value)
+    counts = {"coarse": 1, "code": 1, "freq_error_pct": 1, "half_step_pct": 1,
+              "drift_pct": len(trimmed.TEMPERATURES), "supply_dev_pct": len(trimmed.SUPPLIES)}
+    for name, count in counts.items():
+        if len(values.get(name, [])) != count:
+            raise PairingError(f"the trimmed bench printed {name} {len(values.get(name, []))} "
+                               f"times, expected {count}")
+    return {"coarse": int(values["coarse"][0]), "code": int(values["code"][0]),
+            "freq_error_pct": values["freq_error_pct"][0],
+            "half_step_pct": values["half_step_pct"][0],
+            "drift_pct": dict(zip(trimmed.TEMPERATURES, values["drift_pct"])),
+            "supply_dev_pct": dict(zip(trimmed.SUPPLIES, values["supply_dev_pct"]))}
 
 
 def main(argv=None):
