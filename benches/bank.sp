@@ -1,36 +1,39 @@
-bank: capacitance at RAMP over the trim codes of both ranges
+bank: capacitance at RAMP over the trim codes of the three ranges
 * ---------------------------------------------------------------------------
-* bank.sp                  core capacitance at every code of both ranges
+* bank.sp                  core capacitance at every code of each range
 * ---------------------------------------------------------------------------
 .include cells/switches.spice
 
 vbench vddb 0 {vdd}
 
 * trim and range pins through kit inverters, inputs set by the sweep
-vtin0 tin0 0 0
-vtin1 tin1 0 0
-vtin2 tin2 0 0
-vtin3 tin3 0 0
-vtin4 tin4 0 0
-vtin5 tin5 0 0
-vtinc tinc 0 0
-xtin0 tin0 0 0 vddb vddb trim0 sky130_fd_sc_hd__inv_1
-xtin1 tin1 0 0 vddb vddb trim1 sky130_fd_sc_hd__inv_1
-xtin2 tin2 0 0 vddb vddb trim2 sky130_fd_sc_hd__inv_1
-xtin3 tin3 0 0 vddb vddb trim3 sky130_fd_sc_hd__inv_1
-xtin4 tin4 0 0 vddb vddb trim4 sky130_fd_sc_hd__inv_1
-xtin5 tin5 0 0 vddb vddb trim5 sky130_fd_sc_hd__inv_1
-xtinc tinc 0 0 vddb vddb coarse sky130_fd_sc_hd__inv_1
+vtin0  tin0 0 0
+vtin1  tin1 0 0
+vtin2  tin2 0 0
+vtin3  tin3 0 0
+vtin4  tin4 0 0
+vtin5  tin5 0 0
+vtinc0 tinc0 0 0
+vtinc1 tinc1 0 0
+xtin0  tin0 0 0 vddb vddb trim0 sky130_fd_sc_hd__inv_1
+xtin1  tin1 0 0 vddb vddb trim1 sky130_fd_sc_hd__inv_1
+xtin2  tin2 0 0 vddb vddb trim2 sky130_fd_sc_hd__inv_1
+xtin3  tin3 0 0 vddb vddb trim3 sky130_fd_sc_hd__inv_1
+xtin4  tin4 0 0 vddb vddb trim4 sky130_fd_sc_hd__inv_1
+xtin5  tin5 0 0 vddb vddb trim5 sky130_fd_sc_hd__inv_1
+xtinc0 tinc0 0 0 vddb vddb coarse0 sky130_fd_sc_hd__inv_1
+xtinc1 tinc1 0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 
 * core and its switches, RAMP held near the middle of its swing
-xcore ramp 0 b0 b1 b2 b3 b4 b5 bc core
-xsw   0 trim0 trim1 trim2 trim3 trim4 trim5 coarse b0 b1 b2 b3 b4 b5 bc switches
-vramp ramp 0 dc 0.6 ac 1
+xcore  ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 core
+xsw    0 trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
++      b0 b1 b2 b3 b4 b5 bc0 bc1 switches
+vramp  ramp 0 dc 0.6 ac 1
 
 * timing capacitor alone: a second core with every bottom plate on its RAMP,
 * so the bank units carry no charge and only the plates and the wiring to
 * VSS remain
-xtiming timing 0 timing timing timing timing timing timing timing core
+xtiming timing 0 timing timing timing timing timing timing timing timing core
 vtiming timing 0 dc 0.6 ac 1
 
 .include benches/bank_sweep.inc

@@ -45,10 +45,12 @@ vhold   ramp 0 0.55 ac 1
 hsense  isense 0 vhold 1
 
 * timing capacitor and trim switches, all pins on one source
-* 0 V gives fast code 0, vdd gives slow code 63.
+* 0 V gives code 0 of range 0, vdd gives code 63 of range 2 (both coarse
+* switches on).
 vtrims  trims 0 0
-xcap    ramp 0 b0 b1 b2 b3 b4 b5 bc core
-xtrim   0 trims trims trims trims trims trims trims b0 b1 b2 b3 b4 b5 bc switches
+xcap    ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 core
+xtrim   0 trims trims trims trims trims trims trims trims
++       b0 b1 b2 b3 b4 b5 bc0 bc1 switches
 
 * comparators of the macro, idle, as loads on RAMP, VL, VH and PB
 xlow    vdd 0 pb ramp vl lown  cmp_low
@@ -108,7 +110,8 @@ alter vth dc = $&vh_static
 alter vpbref dc = $&v(pb)
 set supply = $&supply
 
-* timing capacitance, everything on RAMP at 1 MHz, fast code 0 and slow code 63
+* timing capacitance, everything on RAMP at 1 MHz, code 0 of range 0 and code 63
+* of range 2
 ac lin 1 1meg 1meg
 let cap_code0 = -imag(i(vhold)) / (2 * pi * 1e6)
 print cap_code0 >> jitter_op.txt

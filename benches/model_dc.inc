@@ -1,8 +1,21 @@
 * ---------------------------------------------------------------------------
 * model_dc.inc             thresholds, ramp currents and switch resistance
 * ---------------------------------------------------------------------------
-* Included after benches/model_blocks.inc. Prints "model_dc: NAME = VALUE"
-* lines and writes the ramp currents against the RAMP voltage.
+* Prints "model_dc: NAME = VALUE" lines and writes the ramp currents against
+* the RAMP voltage.
+
+vsupply vdd      0 {vdd}
+vbench  vddb     0 {vdd}
+vref    vref_src 0 0.6
+rref    vref_src vref 5k
+
+* bias and thresholds
+* The comparators, latch and clock buffer of the other block runs are left
+* out. At DC they only load RAMP, VL, VH and PB with gates, and with them in
+* the deck nearly every point of the sweeps falls back to gmin stepping,
+* which takes 27 s instead of 1 s at tt.
+xbias   vdd 0 vref pb fg fg vtoi
+xlevels vdd 0 pb vl vh thresholds
 
 * ramp cell steered from a kit inverter, its output held by a source
 vsteer  steer_in 0 0
@@ -14,14 +27,15 @@ vramp   ramp 0 dc 0.55
 von     on_in 0 {vdd}
 xon     on_in 0 0 vddb vddb on_n sky130_fd_sc_hd__inv_1
 xonb    on_n  0 0 vddb vddb on   sky130_fd_sc_hd__inv_1
-xsw     0 on on on on on on on b0 b1 b2 b3 b4 b5 bc switches
+xsw     0 on on on on on on on on b0 b1 b2 b3 b4 b5 bc0 bc1 switches
 ib0     0 b0 1u
 ib1     0 b1 1u
 ib2     0 b2 1u
 ib3     0 b3 1u
 ib4     0 b4 1u
 ib5     0 b5 1u
-ibc     0 bc 1u
+ibc0    0 bc0 1u
+ibc1    0 bc1 1u
 
 .control
 set num_threads=1
@@ -30,7 +44,7 @@ set num_threads=1
 op
 let supply_value = v(vddb)
 set supply = "$&supply_value"
-foreach node vl vh b0 b1 b2 b3 b4 b5 bc
+foreach node vl vh b0 b1 b2 b3 b4 b5 bc0 bc1
   let value = v($node)
   echo "model_dc: v_$node = $&value"
 end

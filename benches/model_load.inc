@@ -16,7 +16,7 @@ xramp   vdd 0 pb steer_node ramp ramp
 vramp   ramp 0 pwl(0 {v_from} 50n {v_from} {50n + t_move} {v_to} {100n + t_move} {v_to})
 
 .options method=gear
-.tran 0.02n {80n + t_move} 0 0.02n
+.tran 0.05n {80n + t_move} 0 0.05n
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-trip: thresholds at the instant the ramp crosses them, fast code 0 and slow code 63
+trip: thresholds at the instant the ramp crosses them, fastest code 0 and slowest code 63
 * ---------------------------------------------------------------------------
 * trip.sp                  threshold error at each comparator trip
 * ---------------------------------------------------------------------------
@@ -30,9 +30,9 @@ let vh_dc = v(xdut.vh)
 set vl_static = $&vl_dc
 set vh_static = $&vh_dc
 
-* fast code 0, then slow code 63
-foreach range 0 1
-  let code_value = 63 * $range
+* fastest range at code 0, then slowest range at code 63
+foreach range 0 2
+  let code_value = 63 * $range / 2
   alterparam code = $&code_value
   alterparam coarse = $range
   reset

@@ -44,14 +44,16 @@ xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=6   ad=0.87  as
 * While the ramp sits below VH, xcl2 takes the mirror's excess from D2 into
 * TAIL, so D2 rests a little above its trip level instead of at VDD, and
 * xin_h keeps its balanced current. xcl1 and xcl2 are a matched pair, so at
-* the trip each carries the same 50 nA from its side and adds no offset.
+* the trip each carries the same current from its side and adds no offset.
 * Both wells sit on D1, which equals D2 at the trip. With the wells on VDD the
 * body effect pulled CG to VSS at 1.62 V, the clamp rested far above the trip
-* and the delay grew 0.9 ns at ss. At 0.5 um length DIBL let xcl2, with 1 V
-* across it, carry several times xcl1's current at ff and 125 C (-3.5 mV).
-xcl1    CG    CG   D1   D1  sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
-xcl2    TAIL  CG   D2   D1  sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
-xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=16  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* and the delay grew 0.9 ns at ss. The 1.25 um length keeps DIBL from giving
+* xcl2, with 1 V across it, more current than the diode xcl1 at ff and 125 C.
+* xcg sets about 0.4 uA at the trip, so the clamp level above the trip, which
+* grows with kT/q, adds little delay when hot.
+xcl1    CG    CG   D1   D1  sky130_fd_pr__pfet_01v8_lvt w=20   l=1.25 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcl2    TAIL  CG   D2   D1  sky130_fd_pr__pfet_01v8_lvt w=20   l=1.25 ad=5.8  as=5.8  pd=40.58 ps=40.58
+xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
 * gain stage

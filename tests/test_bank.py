@@ -20,40 +20,45 @@ SWEEP = ROOT / "benches" / "bank_sweep.inc"
 HARNESS = """bank harness: plain switches around a synthetic core
 .include {core}
 vbench vddb 0 1.8
-vtin0 tin0 0 0
-vtin1 tin1 0 0
-vtin2 tin2 0 0
-vtin3 tin3 0 0
-vtin4 tin4 0 0
-vtin5 tin5 0 0
-vtinc tinc 0 0
-e0 g0 0 vddb tin0 1
-e1 g1 0 vddb tin1 1
-e2 g2 0 vddb tin2 1
-e3 g3 0 vddb tin3 1
-e4 g4 0 vddb tin4 1
-e5 g5 0 vddb tin5 1
-ec gc 0 vddb tinc 1
+vtin0  tin0  0 0
+vtin1  tin1  0 0
+vtin2  tin2  0 0
+vtin3  tin3  0 0
+vtin4  tin4  0 0
+vtin5  tin5  0 0
+vtinc0 tinc0 0 0
+vtinc1 tinc1 0 0
+e0  g0  0 vddb tin0  1
+e1  g1  0 vddb tin1  1
+e2  g2  0 vddb tin2  1
+e3  g3  0 vddb tin3  1
+e4  g4  0 vddb tin4  1
+e5  g5  0 vddb tin5  1
+ec0 gc0 0 vddb tinc0 1
+ec1 gc1 0 vddb tinc1 1
 .model switch nmos level=1 vto=0.5 kp=1e-4
-m0 b0 g0 0 0 switch w=1000u l=1u
-m1 b1 g1 0 0 switch w=1000u l=1u
-m2 b2 g2 0 0 switch w=1000u l=1u
-m3 b3 g3 0 0 switch w=1000u l=1u
-m4 b4 g4 0 0 switch w=1000u l=1u
-m5 b5 g5 0 0 switch w=1000u l=1u
-mc bc gc 0 0 switch w=1000u l=1u
-xcore ramp 0 b0 b1 b2 b3 b4 b5 bc core
-vramp ramp 0 dc 0.6 ac 1
-xtiming timing 0 timing timing timing timing timing timing timing core
+m0  b0  g0  0 0 switch w=1000u l=1u
+m1  b1  g1  0 0 switch w=1000u l=1u
+m2  b2  g2  0 0 switch w=1000u l=1u
+m3  b3  g3  0 0 switch w=1000u l=1u
+m4  b4  g4  0 0 switch w=1000u l=1u
+m5  b5  g5  0 0 switch w=1000u l=1u
+mc0 bc0 gc0 0 0 switch w=1000u l=1u
+mc1 bc1 gc1 0 0 switch w=1000u l=1u
+xcore   ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 core
+vramp   ramp 0 dc 0.6 ac 1
+xtiming timing 0 timing timing timing timing timing timing timing timing core
 vtiming timing 0 dc 0.6 ac 1
 .include {sweep}
 .end
 """
 
-FIGURES = ["monotonic", "c_fast0_pf", "c_slow63_pf", "c_timing_pf", "step_max_fast_pct",
-           "step_min_fast_pct", "step_max_slow_pct", "step_min_slow_pct", "overlap_pct",
-           "step_mean_fast_ff", "step_mean_slow_ff", "step_high_fast_rel", "step_low_fast_rel",
-           "step_high_slow_rel", "step_low_slow_rel"]
+RANGES = (0, 1, 2)
+FIGURES = (["monotonic", "c_range0_code0_pf", "c_range2_code63_pf", "c_timing_pf",
+            "overlap_01_pct", "overlap_12_pct", "overlap_pct"]
+           + [f"step_{kind}_range{k}_{unit}" for k in RANGES
+              for kind, unit in (("max", "pct"), ("min", "pct"), ("mean", "ff"), ("high", "rel"),
+                                 ("low", "rel"))])
 
 
 class SweepError(Exception):
@@ -84,43 +89,64 @@ def sweep(case, folder):
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
+# The synthetic cores have 1 pF of timing capacitor, so range k of a bank
+# with coarse capacitors of 500 fF starts at 1 + 0.5k pF.
 
 def test_linear_bank(tmp_path):
     figures = sweep("bank_linear.spice", tmp_path)
     assert figures["monotonic"] == 1
-    assert figures["c_fast0_pf"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["c_slow63_pf"] == pytest.approx(2.13, rel=1e-3)
+    assert figures["c_range0_code0_pf"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["c_range2_code63_pf"] == pytest.approx(2.63, rel=1e-3)
     assert figures["c_timing_pf"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["step_max_fast_pct"] == pytest.approx(100 * 10 / 1000, rel=1e-3)
-    assert figures["step_min_fast_pct"] == pytest.approx(100 * 10 / 1620, rel=1e-3)
-    assert figures["step_max_slow_pct"] == pytest.approx(100 * 10 / 1500, rel=1e-3)
-    assert figures["step_min_slow_pct"] == pytest.approx(100 * 10 / 2120, rel=1e-3)
-    assert figures["overlap_pct"] == pytest.approx(100 * (1630 / 1500 - 1), rel=1e-3)
-    assert figures["step_mean_fast_ff"] == pytest.approx(10, rel=1e-3)
-    assert figures["step_mean_slow_ff"] == pytest.approx(10, rel=1e-3)
-    for name in ["step_high_fast_rel", "step_low_fast_rel", "step_high_slow_rel", "step_low_slow_rel"]:
-        assert figures[name] == pytest.approx(1, rel=1e-3)
+    for k in RANGES:
+        start = 1000 + 500 * k
+        assert figures[f"step_max_range{k}_pct"] == pytest.approx(100 * 10 / start, rel=1e-3)
+        assert figures[f"step_min_range{k}_pct"] == pytest.approx(100 * 10 / (start + 620), rel=1e-3)
+        assert figures[f"step_mean_range{k}_ff"] == pytest.approx(10, rel=1e-3)
+        assert figures[f"step_high_range{k}_rel"] == pytest.approx(1, rel=1e-3)
+        assert figures[f"step_low_range{k}_rel"] == pytest.approx(1, rel=1e-3)
+    assert figures["overlap_01_pct"] == pytest.approx(100 * (1630 / 1500 - 1), rel=1e-3)
+    assert figures["overlap_12_pct"] == pytest.approx(100 * (2130 / 2000 - 1), rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (2130 / 2000 - 1), rel=1e-3)
 
 
 def test_largest_step_late(tmp_path):
     figures = sweep("bank_bit5_heavy.spice", tmp_path)
+    mean = 790 / 63
     assert figures["monotonic"] == 1
-    assert figures["step_max_fast_pct"] == pytest.approx(100 * 170 / 1310, rel=1e-3)
-    assert figures["step_max_slow_pct"] == pytest.approx(100 * 170 / 1810, rel=1e-3)
-    assert figures["step_mean_fast_ff"] == pytest.approx(790 / 63, rel=1e-3)
-    assert figures["step_high_fast_rel"] == pytest.approx(170 / (790 / 63), rel=1e-3)
-    assert figures["step_high_slow_rel"] == pytest.approx(170 / (790 / 63), rel=1e-3)
-    assert figures["step_low_fast_rel"] == pytest.approx(10 / (790 / 63), rel=1e-3)
+    for k in RANGES:
+        assert figures[f"step_max_range{k}_pct"] == pytest.approx(100 * 170 / (1310 + 500 * k), rel=1e-3)
+        assert figures[f"step_mean_range{k}_ff"] == pytest.approx(mean, rel=1e-3)
+        assert figures[f"step_high_range{k}_rel"] == pytest.approx(170 / mean, rel=1e-3)
+        assert figures[f"step_low_range{k}_rel"] == pytest.approx(10 / mean, rel=1e-3)
 
 
 def test_smallest_step_early(tmp_path):
     figures = sweep("bank_bit5_light.spice", tmp_path)
+    mean = 625 / 63
     assert figures["monotonic"] == 1
-    assert figures["step_min_fast_pct"] == pytest.approx(100 * 5 / 1310, rel=1e-3)
-    assert figures["step_min_slow_pct"] == pytest.approx(100 * 5 / 1810, rel=1e-3)
-    assert figures["step_low_fast_rel"] == pytest.approx(5 / (625 / 63), rel=1e-3)
-    assert figures["step_low_slow_rel"] == pytest.approx(5 / (625 / 63), rel=1e-3)
-    assert figures["step_high_fast_rel"] == pytest.approx(10 / (625 / 63), rel=1e-3)
+    for k in RANGES:
+        assert figures[f"step_min_range{k}_pct"] == pytest.approx(100 * 5 / (1310 + 500 * k), rel=1e-3)
+        assert figures[f"step_low_range{k}_rel"] == pytest.approx(5 / mean, rel=1e-3)
+        assert figures[f"step_high_range{k}_rel"] == pytest.approx(10 / mean, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Worst overlap, in both orders
+# ---------------------------------------------------------------------------
+
+def test_gap_between_ranges_1_and_2(tmp_path):
+    figures = sweep("bank_gap_12.spice", tmp_path)
+    assert figures["overlap_01_pct"] == pytest.approx(100 * (1630 / 1500 - 1), rel=1e-3)
+    assert figures["overlap_12_pct"] == pytest.approx(100 * (2130 / 2200 - 1), rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (2130 / 2200 - 1), rel=1e-3)
+
+
+def test_gap_between_ranges_0_and_1(tmp_path):
+    figures = sweep("bank_gap_01.spice", tmp_path)
+    assert figures["overlap_01_pct"] == pytest.approx(100 * (1630 / 1700 - 1), rel=1e-3)
+    assert figures["overlap_12_pct"] == pytest.approx(100 * (2330 / 2200 - 1), rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (1630 / 1700 - 1), rel=1e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -129,15 +155,22 @@ def test_smallest_step_early(tmp_path):
 
 @pytest.mark.parametrize("case", ["bank_bit5_short.spice", "bank_bit0_double.spice"])
 def test_equal_codes(case, tmp_path):
-    assert sweep(case, tmp_path)["monotonic"] == 0
-
-
-@pytest.mark.parametrize("case", ["bank_fast_dip.spice", "bank_slow_dip.spice"])
-def test_dip_in_one_range(case, tmp_path):
     figures = sweep(case, tmp_path)
     assert figures["monotonic"] == 0
-    assert min(figures["step_min_fast_pct"], figures["step_min_slow_pct"]) < 0
-    assert max(figures["step_min_fast_pct"], figures["step_min_slow_pct"]) > 0
+    for k in RANGES:
+        assert figures[f"step_min_range{k}_pct"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, dipped", [("bank_fast_dip.spice", 0), ("bank_middle_dip.spice", 1),
+                                          ("bank_slow_dip.spice", 2)])
+def test_dip_in_one_range(case, dipped, tmp_path):
+    figures = sweep(case, tmp_path)
+    assert figures["monotonic"] == 0
+    for k in RANGES:
+        if k == dipped:
+            assert figures[f"step_min_range{k}_pct"] < 0
+        else:
+            assert figures[f"step_min_range{k}_pct"] > 1e-4
 
 
 # ---------------------------------------------------------------------------

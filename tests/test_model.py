@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import model  # noqa: E402
 import period_model  # noqa: E402
-
 
 
 def blocks(charge=10e-6, discharge=10e-6, delay_high=1e-12, delay_low=1e-12, load=0.0,
@@ -27,8 +27,8 @@ def blocks(charge=10e-6, discharge=10e-6, delay_high=1e-12, delay_low=1e-12, loa
         delay_low=np.array([delay_low, delay_low]),
         kick_high=np.array([kick_high, kick_high]),
         kick_low=np.array([kick_low, kick_low]),
-        bit_cap=np.full(7, 15e-15) if bit_cap is None else bit_cap,
-        switch_resistance=np.full(7, resistance))
+        bit_cap=np.full(8, 15e-15) if bit_cap is None else bit_cap,
+        switch_resistance=np.full(8, resistance))
 
 
 # ---------------------------------------------------------------------------
@@ -109,12 +109,22 @@ def test_excursion_moves_the_capacitor_as_asked():
 
 
 def test_on_switch_shortens_the_period():
-    caps = np.array([15e-15 * 2 ** bit for bit in range(6)] + [900e-15])
+    caps = np.array([15e-15 * 2 ** bit for bit in range(6)] + [900e-15, 600e-15])
     off = period_model.period(blocks(bit_cap=caps), 2e-12, 2e-12, 0, 0)
     on = period_model.period(blocks(bit_cap=caps), 2e-12, 2e-12, 32, 0)
     assert off - on == pytest.approx(4 * 1e3 * caps[5] ** 2 / 2e-12, rel=1e-9)
-    coarse = period_model.period(blocks(bit_cap=caps), 2e-12, 2e-12, 0, 1)
-    assert off - coarse == pytest.approx(4 * 1e3 * caps[6] ** 2 / 2e-12, rel=1e-9)
+    middle = period_model.period(blocks(bit_cap=caps), 2e-12, 2e-12, 0, 1)
+    assert off - middle == pytest.approx(4 * 1e3 * caps[6] ** 2 / 2e-12, rel=1e-9)
+    slow = period_model.period(blocks(bit_cap=caps), 2e-12, 2e-12, 0, 2)
+    assert off - slow == pytest.approx(4 * 1e3 * (caps[6] ** 2 + caps[7] ** 2) / 2e-12, rel=1e-9)
+
+
+def test_range_select_is_a_thermometer_code():
+    assert list(period_model.on_switches(0, 0)) == [False] * 8
+    assert list(period_model.on_switches(1, 1)) == [True] + [False] * 5 + [True, False]
+    assert list(period_model.on_switches(32, 2)) == [False] * 5 + [True, True, True]
+    with pytest.raises(period_model.ModelError, match="range"):
+        period_model.on_switches(0, 3)
 
 
 def test_rising_and_falling_core_each_set_their_half():
@@ -141,6 +151,8 @@ def test_swing_windows_cross_the_thresholds():
 def test_code_outside_the_bank_fails():
     with pytest.raises(period_model.ModelError):
         period_model.period(blocks(), 2e-12, 2e-12, 64, 0)
+    with pytest.raises(period_model.ModelError):
+        period_model.period(blocks(), 2e-12, 2e-12, 0, -1)
 
 
 def test_check_rejects_garbled_blocks():
@@ -156,39 +168,55 @@ def test_check_rejects_garbled_blocks():
     with pytest.raises(period_model.ModelError, match="out of order"):
         swapped.check()
     short = blocks()
-    short.switch_resistance = short.switch_resistance[:6]
-    with pytest.raises(period_model.ModelError):
+    short.switch_resistance = short.switch_resistance[:7]
+    with pytest.raises(period_model.ModelError, match="both coarse"):
         short.check()
+    single = blocks()
+    single.bit_cap = single.bit_cap[:7]
+    with pytest.raises(period_model.ModelError, match="both coarse"):
+        single.check()
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def test_monotonic_sees_a_rise_in_either_range():
+def test_monotonic_sees_a_rise_in_any_range():
     falling = np.linspace(5e6, 4e6, 64)
     rising = falling.copy()
     rising[40] = rising[39] * 1.001
-    assert period_model.monotonic(falling, falling) == 1
-    assert period_model.monotonic(falling, rising) == 0
-    assert period_model.monotonic(rising, falling) == 0
+    level = falling.copy()
+    level[16] = level[15]
+    assert period_model.monotonic(falling, falling, falling) == 1
+    assert period_model.monotonic(rising, falling, falling) == 0
+    assert period_model.monotonic(falling, rising, falling) == 0
+    assert period_model.monotonic(falling, falling, rising) == 0
+    assert period_model.monotonic(falling, level, falling) == 0
 
 
-def test_max_step_picks_the_larger_range_in_both_orders():
+def test_max_step_picks_the_larger_range_in_every_order():
     small = 4e6 * 0.999 ** np.arange(64)
     large = small.copy()
     large[21:] *= 0.99
-    assert period_model.max_step_pct(small, large) == pytest.approx(100 * (1 / (0.999 * 0.99) - 1), rel=1e-6)
-    assert period_model.max_step_pct(large, small) == pytest.approx(100 * (1 / (0.999 * 0.99) - 1), rel=1e-6)
-    assert period_model.max_step_pct(small, small) == pytest.approx(100 * (1 / 0.999 - 1), rel=1e-6)
+    worst = 100 * (1 / (0.999 * 0.99) - 1)
+    assert period_model.max_step_pct(small, small, large) == pytest.approx(worst, rel=1e-6)
+    assert period_model.max_step_pct(small, large, small) == pytest.approx(worst, rel=1e-6)
+    assert period_model.max_step_pct(large, small, small) == pytest.approx(worst, rel=1e-6)
+    assert period_model.max_step_pct(small, small, small) == pytest.approx(100 * (1 / 0.999 - 1), rel=1e-6)
 
 
 def test_bit_caps_from_the_bank():
     fast = 1.9e-12 + 14e-15 * np.arange(64)
-    caps = period_model.bit_caps(fast, 0.8e-12)
+    caps = period_model.bit_caps([fast, fast + 0.8e-12, fast + 1.5e-12])
+    assert len(caps) == 8
     assert caps[0] == pytest.approx(14e-15)
     assert caps[5] == pytest.approx(32 * 14e-15)
     assert caps[6] == pytest.approx(0.8e-12)
+    assert caps[7] == pytest.approx(0.7e-12)
+    with pytest.raises(period_model.ModelError, match="ranges"):
+        period_model.bit_caps([fast, fast + 0.8e-12])
+    with pytest.raises(period_model.ModelError, match="64"):
+        period_model.bit_caps([fast, fast, fast[:63]])
 
 
 def test_reversal_of_a_step_is_the_step():
@@ -265,3 +293,31 @@ def test_wire_loads_map_the_top_cell_nets(tmp_path):
     top.write_text(".subckt top VDD VSS RAMP\n.ends top\n")
     with pytest.raises(model.BenchError, match="no estimated wire loads"):
         model.wire_loads(top)
+
+
+# ---------------------------------------------------------------------------
+# Whole-circuit records
+# ---------------------------------------------------------------------------
+
+def test_each_record_holds_its_periods():
+    model_freqs = [np.full(64, 5e6), np.full(64, 4e6), np.linspace(3.2e6, 2.5e6, 64)]
+    stops = model.records(SimpleNamespace(start=0.5e-6, periods=8), model_freqs)
+    assert len(stops) == 12
+    assert stops[0, 0] == pytest.approx(0.5e-6 + 9 * 200e-9 * 1.05)
+    assert stops[2, 63] == pytest.approx(0.5e-6 + 9 * 400e-9 * 1.05)
+    assert max(stops, key=stops.get) == (2, 63)
+
+
+def test_whole_periods_in_a_window():
+    assert model.whole_periods(4e6, 1e-6, 3.5e-6) == 9
+    assert model.whole_periods(2e6, 1e-6, 3.5e-6) == 4
+    assert model.whole_periods(4e6, 1e-6, 1.2e-6) == -1
+
+
+def test_window_with_too_few_periods_fails():
+    stops = {(0, 0): 0.5e-6 + 9 * 200e-9 * 1.05, (2, 63): 0.5e-6 + 9 * 400e-9 * 1.05}
+    model.check_windows({(0, 0): 5e6, (2, 63): 2.5e6}, stops, 0.5e-6, 8)
+    with pytest.raises(model.BenchError, match="range 2 code 63"):
+        model.check_windows({(0, 0): 5e6, (2, 63): 1.25e6}, stops, 0.5e-6, 8)
+    with pytest.raises(model.BenchError, match="range 0 code 0"):
+        model.check_windows({(0, 0): 2.5e6, (2, 63): 2.5e6}, stops, 0.5e-6, 8)

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import copy
 import os
 import re
 import sys
@@ -17,12 +18,20 @@ import period_model
 from netlist import NetlistError, kit_cells
 from trimmed import Bench, BenchError, environment, run_ngspice
 
-CHECK_CODES = (0, 31, 32, 63)
-DELAY_WINDOW = 2e-9
-TOP_CELL = Path("cells/weyro.spice")
-DC_NODES = ("vl", "vh", "b0", "b1", "b2", "b3", "b4", "b5", "bc")
+CHECK_CODES    = (0, 31, 32, 63)
+DELAY_CODES    = (0, 32)
+DELAY_WINDOW   = 2e-9
+DELAY_STEP     = 0.05e-9
+BANK_STEP      = 0.5e-9
+TOP_CELL       = Path("cells/weyro.spice")
+DC_NODES       = ("vl", "vh", "b0", "b1", "b2", "b3", "b4", "b5", "bc0", "bc1")
 SWITCH_CURRENT = 1e-6
-SWING_CAP = 2.3e-12                  # core near the middle code, sets the swing slope
+PERIOD_MARGIN  = 0.05
+
+# Core near the middle code of each range, which sets the swing's slope. A
+# slope 35% off moves the core's charge by under 20 ppm (ff_hot, range 2), so
+# estimates serve.
+SWING_CAPS = (2.1e-12, 2.8e-12, 3.5e-12)
 
 
 def arguments():
@@ -30,10 +39,12 @@ def arguments():
     parser.add_argument("--top",     default=str(TOP_CELL))
     parser.add_argument("--harness", default="benches/harness.inc")
     parser.add_argument("--clock",   default="clk")
-    parser.add_argument("--start",   type=float, default=4e-6, help="whole-circuit window start (s)")
-    parser.add_argument("--stop",    type=float, default=10e-6, help="whole-circuit stop (s)")
+    # The runs start from the operating point, and their first period already
+    # lies within 0.01% of the last at every corner, so the window opens early.
+    parser.add_argument("--start",   type=float, default=0.5e-6, help="whole-circuit window start (s)")
+    parser.add_argument("--periods", type=int, default=8, help="whole periods in each window")
     parser.add_argument("--step",    type=float, default=1e-9, help="whole-circuit largest step (s)")
-    parser.add_argument("--jobs",    type=int, default=2, help="parallel whole-circuit runs")
+    parser.add_argument("--jobs",    type=int, default=4, help="parallel runs, one ngspice thread each")
     parser.add_argument("--timeout", type=float, default=1800, help="seconds for one ngspice run")
     parser.add_argument("--no-transistors", action="store_true",
                         help="model only, without the whole-circuit runs")
@@ -114,11 +125,12 @@ class BlockRuns:
                  ".options method=gear",
                  ".control",
                  "set num_threads=1",
-                 f"alter vtinc dc = {vdd * (1 - coarse):g}"]
+                 *[f"alter vtinc{index} dc = {vdd * (coarse <= index):g}"
+                   for index in range(period_model.RANGES - 1)]]
         for code in range(period_model.CODES):
             lines += [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}"
                       for bit in range(period_model.BITS)]
-            lines += [f"tran 0.2n {corners[-1][0]:.6e} 0 0.2n",
+            lines += [f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
                       f"meas tran q_up integ i(vramp) from={rise[0]:.6e} to={rise[1]:.6e}",
                       f"meas tran q_down integ i(vramp) from={fall[0]:.6e} to={fall[1]:.6e}",
                       f'echo "model_bank: q_up_{code} = $&q_up"',
@@ -135,8 +147,7 @@ class BlockRuns:
 
     def direct_current(self):
         run, log = self.run("dc", "model: thresholds, ramp currents and switch drops",
-                            [".include benches/model_blocks.inc", *self.loads,
-                             ".include benches/model_dc.inc"])
+                            [".include benches/model_dc.inc"])
         values = parse_values(log, "model_dc:", [f"v_{node}" for node in DC_NODES])
         voltage, (charge,) = measure.read_wrdata(run / "charge.txt", count=1)
         other, (discharge,) = measure.read_wrdata(run / "discharge.txt", count=1)
@@ -153,8 +164,11 @@ class BlockRuns:
                            ".include benches/model_load.inc"])
         return measure.read_wrdata(run / "load.txt", count=2)
 
-    def delay(self, index, cap, charge, discharge, v_low, v_high):
-        corners = period_model.excursion(v_low, v_high, cap, charge, discharge)
+    def delay(self, index, cap, load_cap, charge, discharge, v_low, v_high):
+        """Loop delays and kicks with the core at cap. The excursion is timed
+        on the core and RAMP's own load, so that the ramp really overshoots
+        each threshold by the planned amount."""
+        corners = period_model.excursion(v_low, v_high, cap + load_cap, charge, discharge)
         top = corners[1][0]
         current = " ".join(f"{time:.6e} {amperes:.6e}" for time, amperes in corners)
         lines = [".include benches/model_blocks.inc", *self.loads,
@@ -165,7 +179,7 @@ class BlockRuns:
                  f"{top + 30e-9:.6e} {v_low:.6f})",
                  ".control",
                  "set num_threads=1",
-                 f"tran 0.02n {corners[-1][0]:.6e} 0 0.02n",
+                 f"tran {DELAY_STEP:g} {corners[-1][0]:.6e} 0 {DELAY_STEP:g}",
                  "wrdata delay.txt v(ramp) i(vhold)",
                  ".endc"]
         run, _ = self.run(f"delay{index}", f"model: loop delay at {cap * 1e12:.4f} pF", lines)
@@ -213,49 +227,80 @@ def blocks_at_corner(runs, jobs, vdd):
     i_charge = float(np.interp(middle, voltage, charge))
     i_discharge = float(np.interp(middle, voltage, discharge))
 
-    # core on the swing, then the load at the middle code's slopes
+    # core on the swing, then the load at the slopes of the middle range's code 32
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        ranges = [pool.submit(runs.bank, coarse, vdd, v_low, v_high, i_charge / SWING_CAP)
-                  for coarse in (0, 1)]
-        (fast_up, fast_down), (slow_up, slow_down) = [future.result() for future in ranges]
-    fast = 0.5 * (fast_up + fast_down)
-    slow = 0.5 * (slow_up + slow_down)
+        futures = [pool.submit(runs.bank, coarse, vdd, v_low, v_high, i_charge / cap)
+                   for coarse, cap in enumerate(SWING_CAPS)]
+        cores = [future.result() for future in futures]
+    caps = [0.5 * (up + down) for up, down in cores]
 
-    slope_up = i_charge / fast[32]
-    slope_down = i_discharge / fast[32]
+    middle_cap = caps[1][32]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        up = pool.submit(runs.load, 1, v_low - 0.15, v_high + 0.05, slope_up)
-        down = pool.submit(runs.load, 0, v_high + 0.15, v_low - 0.05, slope_down)
+        up = pool.submit(runs.load, 1, v_low - 0.15, v_high + 0.05, i_charge / middle_cap)
+        down = pool.submit(runs.load, 0, v_high + 0.15, v_low - 0.05, i_discharge / middle_cap)
         (time_up, (ramp_up, current_up)), (time_down, (ramp_down, current_down)) = up.result(), down.result()
     load_charge = period_model.load_time(time_up, ramp_up, current_up, voltage, charge, v_low, v_high)
     load_discharge = period_model.load_time(time_down, ramp_down, current_down, voltage, -discharge,
                                             v_low, v_high)
 
-    caps = sorted({fast[code] for code in CHECK_CODES} | {slow[code] for code in CHECK_CODES})
+    # Codes 31 and 32 differ by one unit, and code 63 lies close to the next
+    # range's code 0, so the runs take codes 0 and 32 of each range and the
+    # slowest code, and the equation interpolates between them.
+    delay_caps = [part[code] for part in caps for code in DELAY_CODES] + [caps[-1][63]]
+    load_cap = 0.5 * (load_charge * i_charge + load_discharge * i_discharge) / (v_high - v_low)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        delays = list(pool.map(lambda item: runs.delay(item[0], item[1], i_charge, i_discharge,
-                                                       v_low, v_high), enumerate(caps)))
+        delays = list(pool.map(lambda item: runs.delay(item[0], item[1], load_cap, i_charge, i_discharge,
+                                                       v_low, v_high), enumerate(delay_caps)))
 
     resistance = np.array([values[f"v_{node}"] for node in DC_NODES[2:]]) / SWITCH_CURRENT
     blocks = period_model.Blocks(
         v_low=v_low, v_high=v_high, ramp_voltage=voltage,
         charge_current=charge, discharge_current=discharge,
         load_charge=load_charge, load_discharge=load_discharge,
-        delay_cap=np.array(caps), delay_high=np.array([d[0] for d in delays]),
+        delay_cap=np.array(delay_caps), delay_high=np.array([d[0] for d in delays]),
         delay_low=np.array([d[1] for d in delays]),
         kick_high=np.array([d[2] for d in delays]), kick_low=np.array([d[3] for d in delays]),
-        bit_cap=period_model.bit_caps(fast, slow[0] - fast[0]),
+        bit_cap=period_model.bit_caps(caps),
         switch_resistance=resistance)
     try:
         blocks.check()
     except period_model.ModelError as error:
         raise BenchError(f"block results: {error}") from None
-    return blocks, {0: (fast_up, fast_down), 1: (slow_up, slow_down)}
+    return blocks, cores
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+
+def records(options, model):
+    """Transient length of each whole-circuit run: the settling time, then
+    one period more than asked at the model's period, plus a margin."""
+    stops = {}
+    for coarse, code in check_points():
+        period = 1.0 / model[coarse][code]
+        stops[coarse, code] = options.start + (options.periods + 1) * period * (1 + PERIOD_MARGIN)
+    return stops
+
+
+def whole_periods(freq, start, stop):
+    """Fewest whole periods that a window of stop - start holds at freq."""
+    return int(np.floor((stop - start) * freq)) - 1
+
+
+def check_windows(measured, stops, start, periods):
+    """Fail when a run's window held fewer whole periods than asked, which
+    happens when the transistors run much slower than the model."""
+    for (coarse, code), freq in measured.items():
+        held = whole_periods(freq, start, stops[coarse, code])
+        if held < periods:
+            raise BenchError(f"range {coarse} code {code} runs {1e9 / freq:.1f} ns a period, so its window "
+                             f"holds {held} whole periods, fewer than {periods}")
+
+
+def check_points():
+    return [(coarse, code) for coarse in range(period_model.RANGES) for code in CHECK_CODES]
+
 
 def main():
     options = arguments()
@@ -265,14 +310,17 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
+    if not 1 <= options.jobs <= 4:
+        raise BenchError(f"--jobs {options.jobs}: 1 to 4 runs at once")
 
+    # model at every code of each range
     runs = BlockRuns(folder, header, netlist, options.top, options.timeout)
     blocks, cores = blocks_at_corner(runs, options.jobs, vdd)
-    model = {coarse: period_model.frequencies(blocks, *cores[coarse], coarse) for coarse in (0, 1)}
+    model = [period_model.frequencies(blocks, up, down, coarse) for coarse, (up, down) in enumerate(cores)]
 
     with open(folder / "model.csv", "w") as table:
         table.write("coarse,code,core_up_pf,core_down_pf,freq_mhz\n")
-        for coarse, (caps_up, caps_down) in cores.items():
+        for coarse, (caps_up, caps_down) in enumerate(cores):
             for code in range(period_model.CODES):
                 table.write(f"{coarse},{code},{caps_up[code] * 1e12:.6f},{caps_down[code] * 1e12:.6f},"
                             f"{model[coarse][code] / 1e6:.6f}\n")
@@ -283,25 +331,37 @@ def main():
         print(f"delay at {cap * 1e12:.4f} pF: high {blocks.delay_high[index] * 1e9:.3f} ns, "
               f"low {blocks.delay_low[index] * 1e9:.3f} ns, kick high {blocks.kick_high[index] * 1e15:.2f} fC, "
               f"low {blocks.kick_low[index] * 1e15:.2f} fC", file=sys.stderr)
-    print(f"monotonic = {period_model.monotonic(model[0], model[1])}")
-    print(f"max_step_pct = {period_model.max_step_pct(model[0], model[1]):.4f}")
-    print(f"freq_fast0_mhz = {model[0][0] / 1e6:.5f}")
-    print(f"freq_slow63_mhz = {model[1][63] / 1e6:.5f}")
+    last = period_model.RANGES - 1
+    print(f"monotonic = {period_model.monotonic(*model)}")
+    print(f"max_step_pct = {period_model.max_step_pct(*model):.4f}")
+    print(f"freq_range0_code0_mhz = {model[0][0] / 1e6:.5f}")
+    print(f"freq_range{last}_code63_mhz = {model[last][63] / 1e6:.5f}")
     if options.no_transistors:
         return
 
-    bench = Bench(options)
-    points = [(coarse, code) for coarse in (0, 1) for code in CHECK_CODES]
+    # whole circuit at the check codes, each record sized to its own period
+    stops = records(options, model)
+    benches = {}
+    for point, stop in stops.items():
+        settings = copy.copy(options)
+        settings.stop = stop
+        benches[point] = Bench(settings)
+    slowest = max(stops, key=stops.get)
+    print(f"slowest check point range {slowest[0]} code {slowest[1]}: model "
+          f"{1e9 / model[slowest[0]][slowest[1]]:.1f} ns a period, record {stops[slowest] * 1e6:.2f} us",
+          file=sys.stderr)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        measured = list(pool.map(lambda point: bench.frequency(point[0], point[1], temp, vdd), points))
+        measured = dict(zip(stops, pool.map(lambda point: benches[point].frequency(*point, temp, vdd), stops)))
+
+    check_windows(measured, stops, options.start, options.periods)
 
     with open(folder / "transistors.csv", "w") as table:
         table.write("coarse,code,model_mhz,transistor_mhz,error_pct\n")
-        for (coarse, code), freq in zip(points, measured):
+        for (coarse, code), freq in measured.items():
             error = measure.error_pct(model[coarse][code], freq)
             table.write(f"{coarse},{code},{model[coarse][code] / 1e6:.6f},{freq / 1e6:.6f},{error:.4f}\n")
             print(f"range {coarse} code {code}: model {model[coarse][code] / 1e6:.5f} MHz, "
-                  f"transistors {freq / 1e6:.5f} MHz", file=sys.stderr)
+                  f"transistors {freq / 1e6:.5f} MHz, error {error:+.3f} %", file=sys.stderr)
             print(f"error_pct = {error:.4f}")
 
 

@@ -24,8 +24,9 @@ import numpy as np
 
 import measure
 
-BITS = 6
-CODES = 64
+BITS   = 6
+CODES  = 64
+RANGES = 3
 
 
 class ModelError(Exception):
@@ -48,7 +49,7 @@ class Blocks:
     delay_low:         np.ndarray
     kick_high:         np.ndarray   # charge kept over an excursion above VH
     kick_low:          np.ndarray   # charge kept over an excursion below VL
-    bit_cap:           np.ndarray   # six bits, then the coarse capacitor
+    bit_cap:           np.ndarray   # six bits, then the coarse capacitors BC0 and BC1
     switch_resistance: np.ndarray   # same order
 
     def check(self):
@@ -71,8 +72,10 @@ class Blocks:
                 raise ModelError(f"{name} has {len(getattr(self, name))} values for {len(self.delay_cap)} runs")
         if np.any(np.asarray(self.delay_high) <= 0) or np.any(np.asarray(self.delay_low) <= 0):
             raise ModelError("a loop delay is not positive")
-        if len(self.bit_cap) != BITS + 1 or len(self.switch_resistance) != BITS + 1:
-            raise ModelError("bit capacitances and switch resistances need six bits and the coarse one")
+        switched = BITS + RANGES - 1
+        if len(self.bit_cap) != switched or len(self.switch_resistance) != switched:
+            raise ModelError(f"bit capacitances and switch resistances need {switched} values, "
+                             f"six bits and both coarse capacitors")
         if np.any(np.asarray(self.bit_cap) <= 0) or np.any(np.asarray(self.switch_resistance) <= 0):
             raise ModelError("a bit capacitance or switch resistance is not positive")
         for name in ("load_charge", "load_discharge"):
@@ -98,8 +101,13 @@ def inverse_current_integral(blocks, current):
 
 
 def on_switches(code, coarse):
+    """Bits, then the coarse switches, that are on at one code of one range.
+    The range select is a thermometer code, so range k turns on BC0 to
+    BC(k-1)."""
+    if coarse not in range(RANGES):
+        raise ModelError(f"range {coarse!r} lies outside 0 to {RANGES - 1}")
     bits = [(code >> bit) & 1 for bit in range(BITS)]
-    return np.array(bits + [int(coarse)], dtype=bool)
+    return np.array(bits + [int(coarse > index) for index in range(RANGES - 1)], dtype=bool)
 
 
 def period(blocks, cap_up, cap_down, code, coarse):
@@ -161,11 +169,18 @@ def max_step_pct(*ranges):
     return 100.0 * float(max(np.max(step) for step in steps))
 
 
-def bit_caps(fast_caps, coarse_cap):
-    """Capacitance each bit adds when switched on, from the fast range."""
-    fast_caps = np.asarray(fast_caps, dtype=float)
-    bits = [fast_caps[1 << bit] - fast_caps[0] for bit in range(BITS)]
-    return np.array(bits + [coarse_cap], dtype=float)
+def bit_caps(ranges):
+    """Capacitance that each bit adds when switched on, from the fastest
+    range, then that of each coarse capacitor, from code 0 of the range that
+    turns it on against the range below."""
+    if len(ranges) != RANGES:
+        raise ModelError(f"{len(ranges)} ranges of core capacitance, expected {RANGES}")
+    caps = [np.asarray(part, dtype=float) for part in ranges]
+    if any(len(part) != CODES for part in caps):
+        raise ModelError(f"every range needs {CODES} core capacitances")
+    bits = [caps[0][1 << bit] - caps[0][0] for bit in range(BITS)]
+    coarse = [caps[index + 1][0] - caps[index][0] for index in range(RANGES - 1)]
+    return np.array(bits + coarse, dtype=float)
 
 
 def load_time(time, voltage, current, sweep_voltage, cell_current, v_low, v_high):

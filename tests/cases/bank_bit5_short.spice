@@ -2,7 +2,7 @@
 * bank_bit5_short.spice    bit 5 one unit short
 * ---------------------------------------------------------------------------
 * Codes 31 and 32 have equal capacitance.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
 ctiming  RAMP VSS 1p
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
@@ -10,5 +10,6 @@ cb2      RAMP B2  40f
 cb3      RAMP B3  80f
 cb4      RAMP B4  160f
 cb5      RAMP B5  310f
-ccoarse  RAMP BC  500f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
 .ends core

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
-* bank_fast_dip.spice      bit 4 coupled to the floating coarse node
+* bank_fast_dip.spice      bit 4 coupled to the floating BC0 node
 * ---------------------------------------------------------------------------
-* With BC open, bit 4 gains 10.3 fF through the coarse capacitor, so
-* code 31 exceeds code 32 in the fast range only. In the slow range
+* With BC0 open (range 0), bit 4 gains 10.3 fF through the first coarse
+* capacitor, so code 31 exceeds code 32 in range 0 only. In ranges 1 and 2
 * bit 4 keeps 0.15 fF more than bits 0 to 3.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
 ctiming  RAMP VSS 1p
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
@@ -12,6 +12,7 @@ cb2      RAMP B2  40f
 cb3      RAMP B3  80f
 cb4      RAMP B4  160f
 cb5      RAMP B5  320f
-ccoarse  RAMP BC  500f
-cx       B4   BC  10.5f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
+cx       B4   BC0 10.5f
 .ends core

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * bank_linear.spice        ideal binary bank, 10 fF units on 1 pF
 * ---------------------------------------------------------------------------
-* Coarse capacitor of 50 units.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+* Both coarse capacitors of 50 units.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
 ctiming  RAMP VSS 1p
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
@@ -10,5 +10,6 @@ cb2      RAMP B2  40f
 cb3      RAMP B3  80f
 cb4      RAMP B4  160f
 cb5      RAMP B5  320f
-ccoarse  RAMP BC  500f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
 .ends core

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
-* bank_missing_port.spice  core without its BC port
+* bank_missing_port.spice  core without its BC1 port
 * ---------------------------------------------------------------------------
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0
 ctiming  RAMP VSS 1p
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
@@ -9,5 +9,6 @@ cb2      RAMP B2  40f
 cb3      RAMP B3  80f
 cb4      RAMP B4  160f
 cb5      RAMP B5  320f
-ccoarse  RAMP BC  500f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
 .ends core

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
-* bank_slow_dip.spice      bit 5 coupled to the coarse node
+* bank_slow_dip.spice      bit 5 coupled to the BC1 node
 * ---------------------------------------------------------------------------
-* With BC grounded, an open bit 5 keeps 18.8 fF, so its step of 301 fF
-* falls below the 310 fF of bits 0 to 4 and code 32 is lower than code
-* 31 in the slow range only.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC
+* With BC1 grounded (range 2), an open bit 5 keeps 18.8 fF, so its step of
+* 301 fF falls below the 310 fF of bits 0 to 4 and code 32 is lower than
+* code 31 in range 2 only.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
 ctiming  RAMP VSS 1p
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
@@ -12,6 +12,7 @@ cb2      RAMP B2  40f
 cb3      RAMP B3  80f
 cb4      RAMP B4  160f
 cb5      RAMP B5  320f
-ccoarse  RAMP BC  500f
-cx       B5   BC  20f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
+cx       B5   BC1 20f
 .ends core
