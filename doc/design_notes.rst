@@ -376,3 +376,103 @@ straddling the target in the bench's judging, so the bench compared the
 chosen code with code 0. The case passed only because code 63 was the
 answer. An end code that meets or passes the target is now taken as its own
 pair (logic bench, probe +0.0 case).
+
+31. Overlap deck ran one setting twice
+======================================
+
+The first three-range overlap deck chose between the probe code and the next
+range's code 0 with ``if $setting eq probe``. ngspice's control language
+compares numbers there, so both runs of each pair took the same branch and
+both overlaps read exactly 0 (overlap through pairing_run at tt). The deck now
+loops over the numbers 0 and 1 and computes the code and range from them.
+
+32. Unit too small for six via3
+===============================
+
+The first drawing of the 2.40 um unit failed capm.4 (via3 enclosure
+0.14 um) 7176 times and m4.2 27 times (``signoff run signoff/core.toml --only
+drc,lvs,pex``). Six via3 at a 0.4 um pitch leave 0.22 um of capm around them
+in a 2.64 um unit but only 0.10 um in a 2.40 um one, and the dummies' met4
+moved to within 0.3 um of the RAMP spine. The unit now carries five via3
+(0.30 um enclosure), and the RAMP strap is 0.24 um narrower than the unit, as
+before. DRC in KLayout's and Magic's rules and LVS then passed.
+
+33. Three ranges centred on the six pairings
+============================================
+
+The core was first cut for three ranges with a 2.40 um unit (13.0 fF at
+typical), two coarse capacitors of 60 units and four 12.25 um plates, from
+the period fitted at each pairing of the two-range core. range and overlap
+at the six pairings (pairing_run, 27 C and 1.8 V, extracted core) put fastest
+code 0 only 3.2% above 4.000 MHz at ff with passives high, against the 5.2%
+that 2% and three sigmas of mismatch need, while slowest code 63 lay 8.6%
+below at ss with passives low. Plates of 11.85 um moved the two ends to 7.1%
+and 6.9%. The repair of note 34 slowed the loop by about 1 ns, which took the
+first end back to 5.8%, and plates of 11.70 um restored 7.3% and 6.9%. The
+overlaps between adjacent ranges read 0.97% to 1.28% at every pairing.
+
+34. Supply movement at ss with passives low
+===========================================
+
+The trimmed die at ss with passives low moved -1.22% at 1.62 V against 1.8 V,
+outside the specification's 1%, where the locked slow corner, with its high
+passives, held. The headroom bench (benches/headroom.sp) prints the Vsd less
+Vdsat of every frequency-setting copy at the ramp's ends and splits the
+period into its charge, discharge and delay parts. At range 2, code 32, the
+period grew 3.1 ns from 1.8 to 1.62 V: 2.35 ns in the loop delays, 0.48 ns
+in the charge phase and 0.28 ns in the discharge phase (headroom through
+pairing_run). cmp_delay at the same pairing showed the delay in cmp_high,
+which slowed by 0.94 ns, against 0.28 ns for cmp_low.
+
+Two causes were found. cmp_high's clamp pair had its wells on VDD, so at
+1.62 V the body effect raised xcl1's threshold above D1, CG fell to VSS and
+the clamp held D2 far above the trip level. The charge steering switch was a
+regular-threshold pfet, which needs about 1.15 V of Vsg at ss, so SRC sat
+near 1.15 V and left the charge source 0.09 V of headroom at the top of the
+ramp. Four clamps were tried with both wells on D1, which equals D2 at the
+trip (cmp_delay at seven conditions):
+
+1. 4/0.5: supply movement of the delay 0.24 ns, but cmp_high's offset read
+   -3.45 mV at ff and 125 C, because DIBL let xcl2, with about 1 V across it,
+   carry several times the current of the diode xcl1.
+2. 4/2 and 8/4: offsets within 0.2 mV, but cmp_high slowed by 1.6 and 6.8 ns
+   at tt and its supply movement came back (0.53 ns).
+3. 8/1: offsets within -0.89 mV, delay 1.5 ns longer at tt.
+4. 16/1: offsets within -0.39 mV at every condition, supply movement of the
+   delay 0.26 ns at ss with passives low and 0.44 ns at ss, -40 C. Kept.
+
+The steering pair became pfet_01v8_lvt 2/0.35, which raised the charge
+source's headroom at 1.62 V from 0.09 to 0.28 V. The same die then moves
+-0.72% at 1.62 V (headroom through pairing_run, range 2, code 32).
+
+35. Delay run missed the turn of the ramp at ff_hot
+===================================================
+
+The first model run of the three-range core at ff_hot stopped with "the
+current does not turn between 75.31 ns and 85.05 ns" (model bench). The delay
+run timed its ideal excursion beyond each threshold on the core alone and left
+out RAMP's own load of about 0.3 pF. With the smaller core (1.57 pF at range 0
+code 0 at ff_hot) the ramp went only 39 mV past VH, about 6 ns after the
+crossing, and turned back before the loop delay had run out. The excursion is
+now timed on the core plus the load that the load runs measure, so the planned
+0.15 V overshoot is reached. tdH at range 0 code 0 at tt then reads 9.13 ns,
+and the model agrees with the transistors within -0.17% to -0.06% at every
+corner, code and range.
+
+36. DC sweep of the model in gmin stepping
+==========================================
+
+The model's DC deck held the comparators and the latch beside the bias and
+thresholds, and 290 of its 322 sweep points fell back to gmin stepping, 27 s
+for a sweep that needs less than 1 s. The deck now carries the bias and
+thresholds alone, and its figures agree with the earlier deck within 3 ppm
+(model bench at tt).
+
+37. Co-simulation stop time for the third range
+===============================================
+
+A die that leaves range 0 takes one more range window, and the slowest range's
+code 63 now runs near 2.5 MHz rather than 2.9 MHz, so the co-simulation's
+stop time from the RTL's cycle count grew from t_start + 42.5 us to t_start +
+47 us. At ff_hot the co-simulated die moved to range 2 and raised DONE at
+47.44 us, 3.56 us before the deck's limit (cosim at ff_hot).
