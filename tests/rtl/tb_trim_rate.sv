@@ -13,18 +13,18 @@ module tb_trim_rate #(
     // =======================================================================
     // Oscillator model
     // =======================================================================
-    // T = a*C + b with C in bank units. An off unit still adds about 15% of a
-    // unit through its floating plate, and the loop delays are about 20% of
-    // the period. The figures are the search bench's provisional tt values,
-    // 5.05 MHz at the fastest code 0 and 2.50 MHz at the slowest code 63.
+    // T = a*C + b with C in bank units. An off unit still adds about 13% of a
+    // unit through its floating plate, and the loop delays and RAMP's load
+    // are about a fifth of the period. The figures are the search bench's tt
+    // fit, 5.23 MHz at the fastest code 0 and 2.71 MHz at the slowest code 63.
 
-    localparam real N_TIMING  = 90.0;
-    localparam real N_COARSE0 = 60.0;
-    localparam real N_COARSE1 = 60.0;
+    localparam real N_TIMING  = 94.70;
+    localparam real N_COARSE0 = 60.26;
+    localparam real N_COARSE1 = 59.34;
     localparam real WIRING    = 1.0;
-    localparam real RESIDUAL  = 0.15;
-    localparam real UNIT_NS   = 1.30;
-    localparam real DELAY_NS  = 44.0;
+    localparam real RESIDUAL  = 0.13;
+    localparam real UNIT_NS   = 1.12309;
+    localparam real DELAY_NS  = 57.289;
     localparam real REF_MHZ   = 1.0;
     localparam real GOAL_MHZ  = REF_MHZ * TARGET / WINDOW;
     localparam real QUANTUM   = 100.0 / TARGET;

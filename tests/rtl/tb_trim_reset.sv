@@ -45,14 +45,14 @@ module reset_harness #(
     // Clocks
     // =======================================================================
 
-    // provisional tt values of the search bench's model
+    // tt fit of the search bench's model
     function automatic real period_ns(input logic [1:0] pins, input logic [5:0] code);
         real units;
         if ($isunknown(pins)) pins = 2'b00;
         if ($isunknown(code)) code = 6'd0;
-        units = 91.0 + code + 0.15 * (63 - code)
-              + (pins[0] ? 60.0 : 0.15 * 60.0) + (pins[1] ? 60.0 : 0.15 * 60.0);
-        return (1.30 * units + 44.0) / speed;
+        units = 95.70 + code + 0.13 * (63 - code)
+              + (pins[0] ? 60.26 : 0.13 * 60.26) + (pins[1] ? 59.34 : 0.13 * 59.34);
+        return (1.12309 * units + 57.289) / speed;
     endfunction
 
     function automatic logic [1:0] range_pins(input int range);

@@ -13,48 +13,50 @@ module tb_trim_search;
     localparam int         LIMIT  = 11 * WINDOW + 3;
 
     // =======================================================================
-    // Oscillator model by corner: provisional values, not fitted
+    // Oscillator model by corner
     // =======================================================================
     // T = UNIT_NS * (N_TIMING + WIRING + bank units + units of BC0 and BC1)
     // + DELAY_NS, with an off unit adding RESIDUAL of itself through its
     // floating plate.
     //
-    // PROVISIONAL until refitted. The core is being resized, so these values
-    // only put the fastest code 0 and the slowest code 63 near the planned
-    // ends of the trim. Each corner is to be refitted to the error-and-noise
-    // model's codes (model bench on the extracted core). The checks take
-    // ranges and codes from this model, so they hold for any fit whose
-    // adjacent ranges overlap.
+    // Each corner is a least-squares fit to the error-and-noise model's 192
+    // codes at that corner (model bench of signoff run signoff/weyro.toml,
+    // extracted core), with WIRING held at 1, RESIDUAL at 0.13 and DELAY_NS
+    // at twice the model's delay sum at its middle delay run plus its load
+    // time. The fit stays within 0.19% of the model at every code, and the
+    // model within 0.17% of the transistors. The checks take ranges and
+    // codes from this model, so they hold for any fit whose adjacent ranges
+    // overlap.
 
-    // tt
-    localparam real TT_UNIT_NS         =   1.30;
-    localparam real TT_N_TIMING        =  90.00;
+    // tt: 5.233 MHz at the fastest code 0, 2.706 MHz at the slowest code 63
+    localparam real TT_UNIT_NS         =   1.12309;
+    localparam real TT_N_TIMING        =  94.70;
     localparam real TT_WIRING          =   1.00;
-    localparam real TT_N_COARSE0       =  60.00;
-    localparam real TT_N_COARSE1       =  60.00;
-    localparam real TT_RESIDUAL        =   0.15;
-    localparam real TT_DELAY_NS        =  44.00;
+    localparam real TT_N_COARSE0       =  60.26;
+    localparam real TT_N_COARSE1       =  59.34;
+    localparam real TT_RESIDUAL        =   0.13;
+    localparam real TT_DELAY_NS        =  57.289;
 
-    // ss_cold (ss, 1.62 V, -40 C, passives high)
-    localparam real SS_COLD_UNIT_NS    =   1.75;
-    localparam real SS_COLD_N_TIMING   =  80.00;
+    // ss_cold (ss, 1.62 V, -40 C, passives high): 4.417 and 2.142 MHz
+    localparam real SS_COLD_UNIT_NS    =   1.51317;
+    localparam real SS_COLD_N_TIMING   =  82.66;
     localparam real SS_COLD_WIRING     =   1.00;
-    localparam real SS_COLD_N_COARSE0  =  60.00;
-    localparam real SS_COLD_N_COARSE1  =  60.00;
-    localparam real SS_COLD_RESIDUAL   =   0.15;
-    localparam real SS_COLD_DELAY_NS   =  50.00;
+    localparam real SS_COLD_N_COARSE0  =  60.24;
+    localparam real SS_COLD_N_COARSE1  =  59.42;
+    localparam real SS_COLD_RESIDUAL   =   0.13;
+    localparam real SS_COLD_DELAY_NS   =  64.299;
 
-    // ff_hot (ff, 1.98 V, 125 C, passives low)
-    localparam real FF_HOT_UNIT_NS     =   0.92;
-    localparam real FF_HOT_N_TIMING    = 100.00;
+    // ff_hot (ff, 1.98 V, 125 C, passives low): 6.317 and 3.524 MHz
+    localparam real FF_HOT_UNIT_NS     =   0.78963;
+    localparam real FF_HOT_N_TIMING    = 107.96;
     localparam real FF_HOT_WIRING      =   1.00;
-    localparam real FF_HOT_N_COARSE0   =  60.00;
-    localparam real FF_HOT_N_COARSE1   =  60.00;
-    localparam real FF_HOT_RESIDUAL    =   0.15;
-    localparam real FF_HOT_DELAY_NS    =  42.00;
+    localparam real FF_HOT_N_COARSE0   =  60.29;
+    localparam real FF_HOT_N_COARSE1   =  59.29;
+    localparam real FF_HOT_RESIDUAL    =   0.13;
+    localparam real FF_HOT_DELAY_NS    =  53.745;
 
     // die speed from the 30-sample mismatch run of the range bench at tt
-    localparam real SPEED_SIGMA = 0.0107;
+    localparam real SPEED_SIGMA = 0.0124;
 
     // one bank unit, so a bit of n units has UNIT_SIGMA / sqrt(n)
     // Assumed, not measured: the core is simulated extracted, and extracted
