@@ -12,8 +12,12 @@ they could show with a failing case. A second reading of the plan, against the
 specification alone, added cases S1 and S2. The first circuit was then
 reviewed by reading its netlists and waveforms and running its blocks at the
 corner crossings (C1 to C7), and the plan's revision was checked once more
-(P1 to P4). The tables below keep each finding with its fix and the run that
-covers it. Each result names its bench and corner, and is a schematic
+(P1 to P4). The second landing was reviewed by reading its cells, benches and
+records and by running its range, overlap and trimmed benches at the pairings
+of process and passives (L1 to L6), and the plan's change to three trim ranges
+and a spread-spectrum mode was checked by reading and hand calculation (Q1 to
+Q4). The tables below keep each finding with its fix and the run that covers
+it. Each result names its bench and corner, and is a schematic
 simulation unless it says that the core was extracted.
 
 1. Findings
@@ -167,6 +171,56 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - minor, test mode
      - TRIM and COARSE change only on OSC_CLK rises, also when reset clears them.
      - tb_trim_rate: reset during a slow-range search, and a check that TRIM and COARSE move only at OSC_CLK rises, no failures. A scratch co-simulation at ff_hot put the released coarse plate at -29 mV, against -231 mV with an asynchronous clear.
+   * - L1
+     - The range covered the locked corners but not every pairing of process and passives: fastest code 0 lay 1.4% above 4 MHz at ff with passives high, slowest code 63 1.0% below at ss with passives low.
+     - blocks range on real dies
+     - Three ranges: COARSE[1:0] thermometer, two coarse capacitors of 60 bank units, a 2.40 um unit and 11.80 um plates, sized on the extracted core at the six pairings (design note 33).
+     - pairing (signoff run, extracted core): worst margins 6.96% (range 0 code 0, ff with passives high) and 6.80% (range 2 code 63, ss with passives low), worst overlap 0.96%. Goals with three sigmas of the 30-sample spread: 3.25% and 3.19%. Met.
+   * - L2
+     - The V-to-I loop gain read 37.6 dB at ff_hot and 1.62 V against the own 40 dB row after three attempts.
+     - minor
+     - None inside the five-transistor OTA. The row keeps 40 dB and is marked out of reach with the records of its three attempts (design note 13).
+     - loop at every corner, 1.62 and 1.98 V: 37.61 dB at ff_hot and 1.62 V, 43.1 to 45.9 dB elsewhere, phase margin at least 65.7 degrees. Listed as pending.
+   * - L3
+     - The drift rests on RH's head resistance, which the kit's models give no temperature coefficient, and the datasheet did not say so.
+     - risks drift on silicon
+     - The datasheet states the head shares (RH 30.7%, RL 0.3%), the models' missing head coefficient and a what-if run. The product netlist is unchanged.
+     - whatif_heads at tt (bench copy with every res_high_po head carrying the body's coefficient): drift at 125 C -1.21% with the kit's models, -4.16% with such heads, which would miss the 3% row.
+   * - L4
+     - The trimmed die at ss with passives low moved -1.22% at 1.62 V.
+     - blocks supply on real dies
+     - Two causes, from the headroom bench: cmp_high's clamp had its wells on VDD, so its bias collapsed at 1.62 V and its delay grew 0.94 ns, and the regular-threshold charge steering switch held the charge source at 0.09 V of headroom. Clamps 20/1.25 with wells on D1 and a 0.4 uA trip current, lvt steering switches (design note 34).
+     - trimmed at the six pairings (make crossings): supply within -0.80% and +0.42%, worst at ss with passives low and 1.62 V. Met. The hotter delay leaves the drift stretch row at -1.20% (tt, 125 C), listed as pending.
+   * - L5
+     - CI took 21 of its 30 minutes, 7 of them in the planted faults, leaving little room for the pairing bench.
+     - risks CI time
+     - The model bench runs its whole-circuit checks four at a time with records sized from the model, and its DC deck drops the comparators (design note 36). The pairing bench runs its 12 decks six at a time.
+     - model at tt: 46 s. .ci/run on a clean clone: see the closing record of this landing.
+   * - L6
+     - make osc, the main job, stopped on a fresh clone because nothing drew the core's layout.
+     - blocks the main job
+     - osc depends on layout, which installs the klayout module where the interpreter lacks it and draws the core.
+     - make osc on a fresh clone with an empty HOME: draws the core, then prints 4.495 MHz and 83.1 uA at tt. Met.
+   * - Q1
+     - Three ranges that each span 1.3 do not reach 2.1, because the ranges share one bank and the reach is 1 + N*s.
+     - blocks the pairing goals
+     - The unit was sized from the span at the six pairings. N = 183 units (63 + 60 + 60), step s near 0.58% at ff with passives high (range at that pairing: 233.7 to 482.6 ns).
+     - model: largest step 0.59% (ss_cold), monotonic at every corner. trimmed at the six pairings: half step at most 0.28%.
+   * - Q2
+     - A maximal-length sequence allows only a few spread amplitudes.
+     - blocks the spread depth
+     - Belongs to the spread-spectrum mode, which is not built in this landing.
+     - None yet.
+   * - Q3
+     - One spread amplitude per range cannot hold the depth window.
+     - risks the spread depth
+     - Belongs to the spread-spectrum mode, which is not built in this landing.
+     - None yet.
+   * - Q4
+     - The overlap deck counted 21 edges after 4 us in a 12 us run, too few for a slow range's code 63 at ff with passives high.
+     - risks the overlap row
+     - The range and overlap decks run for 14 us and count 15 periods from 4 us. The slowest setting runs at 483 ns a period at ff with passives high.
+     - pairing at ff with passives high: every run measured, overlaps 1.27% and 1.11%. Met.
 
 The bits B0 to B2 sit in a block beside their ports rather than at the array's
 centre, because a route from the centre would load B0 with more than its own
