@@ -13,6 +13,17 @@ class NetlistError(Exception):
     pass
 
 
+def kit_file(relative):
+    """A file of the kit under $PDK_ROOT, which must exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file in the kit")
+    return path
+
+
 def kit_cells(sources):
     """Subcircuits of the kit's standard cells that the sources use and do not
     define, copied from the kit's netlist."""
@@ -23,12 +34,7 @@ def kit_cells(sources):
     if not wanted:
         return ""
 
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    library = Path(root) / KIT_CELLS
-    if not library.is_file():
-        raise NetlistError(f"{library}: kit standard cells not found")
+    library = kit_file(KIT_CELLS)
     found = {}
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", library.read_text(),
                              flags=re.IGNORECASE | re.MULTILINE | re.DOTALL):

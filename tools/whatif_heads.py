@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pairing_run
 import trimmed
+from netlist import kit_file
 
 ROOT = pairing_run.ROOT
 
@@ -193,13 +194,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="trimmed benches at a time")
     options = parser.parse_args(argv)
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise WhatIfError("PDK_ROOT is not set")
-    kit = Path(pdk_root) / KIT_RESISTORS
-    if not kit.is_file():
-        raise WhatIfError(f"{kit}: no such file")
-    kit_text = kit.read_text()
+    kit_text = kit_file(KIT_RESISTORS).read_text()
+    pdk_root = os.environ["PDK_ROOT"]
     folder = Path(options.folder).resolve()
 
     _, pattern, drawn = pairing_run.library_cells()
