@@ -11,36 +11,41 @@ weyro: trimmed 4 MHz relaxation oscillator for SKY130
 
 weyro is a hard macro for sky130A that clocks the switching converter of a
 power-management chip. After production trim it runs at 4.000 MHz within
-0.5% at 27 C and 1.8 V at every process corner, and it holds that frequency
-within 1% over -40 to 125 C and within 1% over 1.62 to 1.98 V.
+0.5% at 27 C and 1.8 V at every process corner. At the trimmed code it holds
+that frequency within 1.3% over -40 to 125 C and within 0.8% over 1.62 to
+1.98 V, at the locked corners and at the six pairings of process and
+passives.
 
 Equal mirrored currents charge and discharge a timing capacitor between a
 low threshold VL and a high threshold VH, so the period is close to
 2·C·(VH - VL)/I. A V-to-I bias (a five-transistor OTA driving an
-nfet_01v8_lvt follower into a resistor) sets the bias current IB as VREF
-over that resistor. Mirrored copies of IB give both ramp currents and, through
-two grounded resistor legs, both thresholds. IB therefore cancels, and the
+nfet_01v8_lvt follower into a resistor) sets the bias current IB as VREF over
+that resistor. Mirrored copies of IB give both ramp currents and, through two
+grounded resistor legs, both thresholds. IB therefore cancels, and the
 frequency rests on the capacitor and the two legs. Each leg is a series pair
-of res_high_po and res_generic_po whose first-order temperature coefficients
-cancel. Two continuous-time comparators set and reset a NAND latch, and an
-inverter chain drives CLK. Each comparator takes its tail current from its own
-PTAT core, so its delay holds over temperature.
+of res_high_po and res_generic_po, proportioned so that the first-order
+temperature coefficient of the frequency cancels. Two continuous-time
+comparators set and reset a NAND latch, and an inverter chain drives CLK.
+Each comparator takes its tail current from its own PTAT core, which holds
+its delay over temperature.
 
-The timing capacitor is a drawn MIM array (the core): four timing plates, a
-6-bit binary bank of 2.64 um units and a coarse capacitor of 59 units. Each
-bank bit and the coarse capacitor has an nfet_01v8 switch to VSS whose gate
-is fed through a res_high_po resistor. The coarse capacitor selects one of
-two overlapping trim ranges, and TRIM[5:0] selects the code within it. A
-separate digital block, ``trim_search``, finds the code in production by
-counting oscillator cycles against the tester's 1 MHz clock.
+The timing capacitor is a drawn MIM array (the core). It holds four 11.80 um
+timing plates, a 6-bit binary bank of 2.40 um units (13.0 fF at typical) and
+two coarse capacitors, BC0 and BC1, of 60 units each. Every bank bit and
+each coarse capacitor has an nfet_01v8 switch to VSS of 0.42 um a unit, whose
+gate is fed through a res_high_po resistor. The coarse capacitors select one
+of three overlapping trim ranges, and TRIM[5:0] selects the code within it.
+A separate digital block, ``trim_search``, finds the range and code in
+production by counting oscillator cycles against the tester's 1 MHz clock.
 
 Every figure in this datasheet comes from one run of ``signoff run
 signoff/weyro.toml`` on the committed sources, unless its section names
-another command. All runs use fixed seeds, so they repeat exactly. The core
-is simulated from its extracted layout (capacitance only) and every other
-block from its schematic, with junction areas and estimated wire loads. Such
+another run. All runs use fixed seeds and repeat exactly. The core is
+simulated from its extracted layout (capacitance only) and every other block
+from its schematic, with junction areas and estimated wire loads. Such
 figures are marked *extracted core*. Figures marked *model* come from the
-error-and-noise model of section 6.
+error-and-noise model of section 7, whose parameters come from block runs
+with the extracted core at the same corner.
 
 2. Pins
 =======
@@ -53,24 +58,40 @@ Pin        Direction Function
 VDD        supply    1.62 to 1.98 V
 VSS        ground
 VREF       input     0.6 V reference, high impedance (OTA gate)
-TRIM[5:0]  input     fine trim code, 1.8 V CMOS, static in use, 0 = fastest
-COARSE     input     range select, 1.8 V CMOS, static in use, 0 = fast range
+TRIM0..5   input     fine trim code TRIM[5:0], 1.8 V CMOS, static in use,
+                     0 = fastest code of the range
+COARSE0    input     range select COARSE[0], 1.8 V CMOS, static in use
+COARSE1    input     range select COARSE[1], 1.8 V CMOS, static in use
 CLK        output    4 MHz clock, rail to rail
 ========== ========= ====================================================
 
+COARSE[1:0] is a thermometer code. COARSE0 switches in BC0 and COARSE1
+switches in BC1. The three ranges are selected as follows.
+
+=========== ====== ======================================================
+COARSE[1:0] Range  Capacitance switched in
+=========== ====== ======================================================
+00          0      bank only (fastest range)
+01          1      bank and BC0
+11          2      bank, BC0 and BC1 (slowest range)
+=========== ====== ======================================================
+
+Code 10 is not used. It would switch in BC1 alone, which is a valid capacitor
+setting but not one that the search or the rows cover.
+
 The trim search block has the following ports.
 
-========== ========= ====================================================
-Port       Direction Function
-========== ========= ====================================================
-REF_CLK    input     tester clock, 1 MHz
-OSC_CLK    input     the macro's CLK
-RST_N      input     asynchronous reset, active low
-START      input     a rising edge starts a search
-COARSE     output    range select, to the macro
-TRIM[5:0]  output    trim code, to the macro
-DONE       output    high when the search has finished and the code is held
-========== ========= ====================================================
+=========== ========= ===================================================
+Port        Direction Function
+=========== ========= ===================================================
+REF_CLK     input     tester clock, 1 MHz
+OSC_CLK     input     the macro's CLK
+RST_N       input     asynchronous reset, active low
+START       input     a rising edge starts a search
+COARSE[1:0] output    range select, to COARSE1 and COARSE0 of the macro
+TRIM[5:0]   output    trim code, to TRIM5 to TRIM0 of the macro
+DONE        output    high when the search has finished and the code is held
+=========== ========= ===================================================
 
 3. Operating conditions
 =======================
@@ -94,6 +115,9 @@ Trim conditions                     27 C, 1.8 V
 4. Electrical characteristics
 =============================
 
+4.1 Rows of the specification
+-----------------------------
+
 The table gives every row of the specification with its limit and its figure
 at each corner (extracted core unless marked). A row with a temperature or
 supply range in its definition runs at 27 C and 1.8 V at each process corner
@@ -103,58 +127,96 @@ several values at a corner, the worst is given.
 ================================= ============== ========= ========= ========= =========
 Row                               Limit          tt        ss_cold   ff_hot    State
 ================================= ============== ========= ========= ========= =========
-Trimmed frequency error           within 0.5%    +0.06%    +0.21%    -0.18%    met
-Fast range, code 0 above 4 MHz    at least 2%    25.2%     6.2%      55.3%     met
-Slow range, code 63 below 4 MHz   at least 2%    27.5%     41.2%     5.6%      met
-Drift, -40 to 125 C               within 3%      -0.75%    -0.65%    -0.79%    met
-Supply, 1.62 and 1.98 V           within 1%      -0.56%    -0.81%    -0.40%    met
+Trimmed frequency error           within 0.5%    +0.01%    -0.17%    +0.11%    met
+Range 0 code 0 above 4 MHz        at least 2%    31.0%     12.1%     60.9%     met
+Range 2 code 63 below 4 MHz       at least 2%    32.3%     45.5%     11.3%     met
+Drift, -40 to 125 C               within 3%      -1.20%    -1.12%    -1.01%    met
+Supply, 1.62 and 1.98 V           within 1%      -0.45%    -0.67%    -0.29%    met
 Monotonic (model)                 1              1         1         1         met
-Largest step (model)              at most 0.8%   0.60%     0.67%     0.52%     met
-Supply current                    at most 90 uA  81.6 uA                       met
+Largest step (model)              at most 0.8%   0.52%     0.59%     0.45%     met
+Supply current                    at most 90 uA  83.1 uA                       met
 OTA loop phase margin             at least 55    68.2 deg  72.5 deg  65.7 deg  met
-Frequency at fast code 32         3.4 to 4.6 MHz 4.202 MHz                     met
+Frequency at range 0 code 32      3.4 to 4.6 MHz 4.495 MHz                     met
 Trim search finishes (co-sim.)    1              1         1         1         met
-Error at the searched code        within 12.5%   +3.34%    -2.29%    +2.59%    met
-Start-up settling                 at most 20 us  4.6 us    8.5 us    2.9 us    met
-Model agreement                   within 0.5%    -0.17%    -0.11%    -0.35%    met
-Range, 8 mismatch samples         at least 2%    23.0%                         met
-Drift (stretch)                   within 1%      -0.75%    -0.65%    -0.79%    met
-Period jitter (stretch, estimate) at most 100 ps 211 ps    251 ps    192 ps    missed
+Error at the searched code        within 12.5%   -0.16%    +2.52%    +2.33%    met
+Start-up settling                 at most 20 us  4.5 us    8.5 us    2.8 us    met
+Model agreement                   within 0.5%    -0.16%    -0.16%    -0.08%    met
+Range 0 code 0, 8 samples         at least 2%    29.9%                         met
+Range 2 code 63, 8 samples        at least 2%    31.0%                         met
+Drift (stretch)                   within 1%      -1.20%    -1.12%    -1.01%    missed
+Period jitter (stretch, estimate) at most 100 ps 257 ps    280 ps    259 ps    missed
 ================================= ============== ========= ========= ========= =========
 
-The supply current and the frequency at code 32 are specified at tt only.
-The co-simulation runs ``trim_search`` in Icarus with the transistor circuit
-in ngspice at a window of 4 reference cycles and a count of 16, where one
-count is 6.25%, so its row allows 12.5%. The start-up time is counted from
-the later of the supply reaching its final value and the first of the settled
-periods, for a 10 ns and a 100 us supply ramp (the worse is given). The
-mismatch rows draw 8 fixed-seed samples at tt, and the worst sample is given.
+The supply current and the frequency at range 0 code 32 are specified at tt
+only. The co-simulation runs ``trim_search`` in Icarus with the transistor
+circuit in ngspice at a window of 4 reference cycles and a count of 16, where
+one count is 6.25%, so its row allows 12.5%. The start-up time is counted
+from the later of the supply reaching its final value and the first of the
+settled periods, for a 10 ns and a 100 us supply ramp (the worse is given).
+The mismatch rows draw 8 fixed-seed samples at tt, and the worst sample is
+given. Both stretch rows are missed at every corner. The drift stretch row
+is missed at 125 C only (section 6.1), and the jitter estimate is discussed
+in section 8.
+
+The logic rows are judged once, without an analog corner.
+
+================================= ================= ======================== =========
+Row                               Limit             Figure                   State
+================================= ================= ======================== =========
+Trim search bench                 0 failures        0 of 89 cases            met
+Reset test                        0 unknown outputs 0                        met
+Flow, route violations            0                 0                        met
+Flow, setup and hold, slow corner at least 0        77.56 ns, 0.320 ns       met
+Flow, setup and hold, fast corner at least 0        79.25 ns, 0.172 ns       met
+================================= ================= ======================== =========
+
+4.2 Own rows
+------------
 
 The design's own rows hold the margins that the rows above rest on.
 
 ================================== ============== ========= ========= ========= =========
 Own row                            Limit          tt        ss_cold   ff_hot    State
 ================================== ============== ========= ========= ========= =========
-Half the bracketing gap            at most 0.5%   0.23%     0.32%     0.18%     met
-Slow code 0 above fast code 63     at least 0     1.65%     1.80%     1.51%     met
-VL at the trip, against static     within 1 mV    -0.15 mV  -0.06 mV  -0.40 mV  met
-VH at the trip, against static     within 1 mV    +0.20 mV  +0.13 mV  +0.30 mV  met
+Half the bracketing gap            at most 0.5%   0.18%     0.26%     0.14%     met
+Overlap of adjacent ranges         at least 0     1.04%     1.11%     0.97%     met
+VL at the trip, against static     within 1 mV    -0.16 mV  -0.06 mV  -0.41 mV  met
+VH at the trip, against static     within 1 mV    +0.25 mV  +0.17 mV  +0.38 mV  met
 OTA output margin, 1.62/1.98 V     at least 0.1 V 0.25 V    0.33 V    0.16 V    met
 Loop DC gain, 1.62/1.98 V          at least 40 dB 43.1 dB   45.0 dB   37.6 dB   missed
-cmp_high offset, -40 to 125 C      within 1 mV    -0.20 mV  +0.07 mV  -0.67 mV  met
+cmp_high offset, -40 to 125 C      within 1 mV    +0.04 mV  +0.04 mV  -0.42 mV  met
 ================================== ============== ========= ========= ========= =========
 
-Over 30 fixed-seed mismatch samples at tt, the end codes of both ranges
-spread by 1.07% (sigma over mean). Charged three times against the worst
-corner, the range margins become 3.0% (fast code 0, ss_cold) and 2.3% (slow
-code 63, ff_hot), above the 2% of the specification.
+The loop DC gain row is marked out of reach after three recorded attempts
+(design notes, section 13) and stays printed as missed. IB cancels in the
+frequency, and the phase margin and every frequency row are met at ff_hot.
 
-Figure 1 shows the trimmed frequency over temperature and supply.
+The pairing bench runs the range and overlap decks at the six pairings of
+tt, ss and ff with resistors and capacitors both high or both low, at 27 C
+and 1.8 V, and its rows take the worst pairing (extracted core, pairing bench
+of ``signoff run``). Its figures at each pairing are in section 5.2.
 
-.. figure:: drift_supply.png
+================================== ============== ========= ======================== =========
+Own row                            Limit          Figure    Worst pairing            State
+================================== ============== ========= ======================== =========
+Range 0 code 0 above 4 MHz         at least 2%    6.96%     ff, passives high        met
+Range 2 code 63 below 4 MHz        at least 2%    6.80%     ss, passives low         met
+Overlap of adjacent ranges         at least 0     0.96%     tt, passives low, 1 to 2 met
+================================== ============== ========= ======================== =========
 
-   Figure 1. Frequency at the trimmed code against temperature (1.8 V) and
-   supply (27 C), extracted core, trimmed bench of ``signoff run``.
+Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.24%
+and range 2 code 63 by 1.20% (sigma over mean, range bench). The goals charge
+three of these sigmas against the worst margins. The following table gives
+the result.
+
+=============================================== ============ ========= =========
+Goal                                            Limit        Figure    State
+=============================================== ============ ========= =========
+Range 0 code 0, worst locked corner, less 3σ    at least 2%  8.40%     met
+Range 2 code 63, worst locked corner, less 3σ   at least 2%  7.72%     met
+Range 0 code 0, worst pairing, less 3σ          at least 2%  3.25%     met
+Range 2 code 63, worst pairing, less 3σ         at least 2%  3.19%     met
+=============================================== ============ ========= =========
 
 5. Trim
 =======
@@ -162,37 +224,93 @@ Figure 1 shows the trimmed frequency over temperature and supply.
 5.1 Ranges and steps
 --------------------
 
-Code 0 has every switch off and is the fastest code of its range. The slow
-range (COARSE = 1) adds the coarse capacitor and serves the fast dies. In the
-trimmed bench, tt and ss_cold trim in the fast range and ff_hot in the slow
-range. Slow code 0 lies
-1.5% to 1.8% above fast code 63, so 4.000 MHz lies inside the range that the
-search picks at either outcome of the range count. Figure 2 shows both ranges
-at the three corners.
+Code 0 has every bank switch off and is the fastest code of its range. Every
+range shares the one 63-unit bank, and ranges 1 and 2 add 60 and 120 units of
+coarse capacitance. The period therefore grows nearly linearly with the
+number of units switched in, from range 0 code 0 to range 2 code 63. Each
+coarse capacitor is a few units smaller than the bank, so that code 0 of
+each range lies above code 63 of the range below. Figure 1 shows the three
+ranges at the three corners.
 
 .. figure:: frequency_code.png
 
-   Figure 2. Frequency against code for both ranges at tt, ss_cold and
-   ff_hot: lines from the model, circles from the transistors with the
-   extracted core (model bench of ``signoff run``).
+   Figure 1. Frequency against code for ranges 0, 1 and 2 at tt, ss_cold and
+   ff_hot, each at its own temperature and supply: lines from the model,
+   circles from the transistors with the extracted core (model bench of
+   ``signoff run``).
 
-The largest step between neighbouring codes is 0.67% (model, ss_cold), so a
-die lies at most 0.34% from 4.000 MHz at its nearer code before the count's
-own resolution of 0.05%. The trimmed bench reads half the bracketing gap as
-at most 0.32% on the transistors.
+The overlap at the locked corners, at 27 C and 1.8 V, is given below as code
+0 of each range against code 63 (the search's probe code) of the range below
+(extracted core, overlap bench).
 
-5.2 Trim search
+=========== ==================== ==================== ==========
+Corner      Overlap 0 to 1       Overlap 1 to 2       Worst
+=========== ==================== ==================== ==========
+tt          1.14%                1.04%                1.04%
+ss_cold     1.26%                1.11%                1.11%
+ff_hot      1.02%                0.97%                0.97%
+=========== ==================== ==================== ==========
+
+The largest step between neighbouring codes of any range is 0.59% (model,
+ss_cold). A die therefore lies at most 0.29% from 4.000 MHz at its nearer
+code, before the count's own resolution of 0.05%. The trimmed bench reads half the
+bracketing gap as at most 0.26% on the transistors (ss_cold).
+
+5.2 Range at the six pairings
+-----------------------------
+
+Process and passives come from separate steps, and a die can sit at any
+pairing of the two. The following table gives the pairing bench at each
+pairing, at 27 C and 1.8 V (extracted core, pairing bench of ``signoff
+run``). The locked corners ss_cold and ff_hot run here as ss with passives
+high and ff with passives low.
+
+============ ================ ================= ================ ================
+Pairing      Range 0 code 0   Range 2 code 63   Overlap 0 to 1   Overlap 1 to 2
+============ ================ ================= ================ ================
+tt, high     4.386 MHz, 9.66% 2.128 MHz, 46.8%  1.26%            1.11%
+tt, low      6.590 MHz, 64.8% 3.641 MHz, 8.98%  1.02%            0.96%
+ss, high     4.484 MHz, 12.1% 2.181 MHz, 45.5%  1.26%            1.11%
+ss, low      6.725 MHz, 68.1% 3.728 MHz, 6.80%  1.01%            0.97%
+ff, high     4.278 MHz, 6.96% 2.072 MHz, 48.2%  1.27%            1.11%
+ff, low      6.434 MHz, 60.8% 3.547 MHz, 11.3%  1.02%            0.97%
+============ ================ ================= ================ ================
+
+The reach from range 0 code 0 to range 2 code 63 is 1 + N·s, where N = 183
+units lie between them (63 in the bank and 60 in each coarse capacitor) and s
+is the period step of one unit as a share of the fastest period. The table
+gives the reach and the mean step s derived from the pairing figures above.
+
+============ ======================== ========== ==========
+Pairing      Period, code 0 to 63     Reach      s
+============ ======================== ========== ==========
+tt, high     228.0 to 470.0 ns        2.062      0.580%
+tt, low      151.7 to 274.7 ns        1.810      0.443%
+ss, high     223.0 to 458.5 ns        2.056      0.577%
+ss, low      148.7 to 268.2 ns        1.804      0.439%
+ff, high     233.7 to 482.6 ns        2.065      0.582%
+ff, low      155.4 to 282.0 ns        1.814      0.445%
+============ ======================== ========== ==========
+
+The fastest code 0 is slowest at ff with passives high, where it still lies
+6.96% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
+low, where it lies 6.80% below. With three sigmas of mismatch charged, 3.25%
+and 3.19% remain (section 4.2).
+
+5.3 Trim search
 ---------------
 
-The search first counts one window with COARSE = 0 at TRIM = 63 and selects
-the slow range if the count still exceeds the target. It then sets TRIM by
-successive approximation from the MSB, keeping a bit while the count exceeds
-the target (the oscillator is still too fast). Finally it counts the code and
-its upper neighbour and keeps the nearer count, with ties going to the lower
-code (code 63 has no upper neighbour). Counting and decisions run on OSC_CLK.
-Only the window gate crosses from REF_CLK, through a two-flop synchroniser,
-so each count can be one cycle off. TRIM and COARSE change only on OSC_CLK
-rises, at the bottom of the ramp.
+The search first sets the range. It counts one window in range 0 at
+TRIM = 63. If the count still exceeds the target, it moves to range 1, keeps
+TRIM = 63 and counts one more window. If that count also exceeds the target,
+it moves to range 2. It then sets TRIM by successive approximation from the
+MSB, keeping a bit while the count exceeds the target (the oscillator is
+still too fast). Finally it counts the code and its upper neighbour and keeps
+the nearer count, with ties going to the lower code (code 63 has no upper
+neighbour). Counting and decisions run on OSC_CLK. Only the window gate
+crosses from REF_CLK, through a two-flop synchroniser, so each count can be
+one cycle off. TRIM and COARSE change only on OSC_CLK rises, at the bottom of
+the ramp.
 
 The production settings are listed below.
 
@@ -201,49 +319,153 @@ Setting                      Value
 ============================ ====================================================
 WINDOW                       512 reference cycles (512 us)
 TARGET                       2048 counts (0.05% a count)
-Range probe code             63
-Search time                  at most 10 windows and 3 reference cycles (5.12 ms)
+Range probe code             63 in ranges 0 and 1
+Search time                  at most 11 windows and 3 reference cycles (5.635 ms)
 ============================ ====================================================
+
+The longest search belongs to a die that leaves range 0, which takes one
+window more than a die that stays there. The search-rate bench (``make
+trim-rate``, Icarus, WINDOW 512, TARGET 2048) reads at most 5630 reference
+cycles against the 5635 above.
 
 A rising edge of START while the search is idle or finished starts a search.
 START is synchronised to OSC_CLK, so START held high through a reset also
 starts a search when the reset is released. After reset, TRIM = 0 and
-COARSE = 0, the fastest code, until a search ends. TRIM and COARSE have no
-asynchronous reset: they are cleared on OSC_CLK rises while RST_N is low, so
+COARSE = 00, the fastest code, until a search ends. TRIM and COARSE have no
+asynchronous reset. They are cleared on OSC_CLK rises while RST_N is low, so
 OSC_CLK must run during reset.
 
-5.3 Verification of the search
+5.4 Verification of the search
 ------------------------------
 
 The search is verified as follows.
 
-=================================== ============================================= ==================
+=================================== ============================================= =====================
 Check                               What runs                                     Result
-=================================== ============================================= ==================
-Self-checking bench (``logic``)     50 dies at WINDOW 512, TARGET 2048            0 failures
-Reset test (``reset``)              Icarus, reset at start and mid-search, START  0 unknown outputs
-                                    pulsed during a search
+=================================== ============================================= =====================
+Self-checking bench (``logic``)     89 dies at WINDOW 512, TARGET 2048            0 failures
+Reset test (``reset``)              Icarus, reset and restart in each range,      0 unknown outputs
+                                    START again during a search, WINDOW 4
+                                    and 512
 Flow (``flow``)                     stock OpenROAD flow on sky130hd               0 route violations
-Setup and hold, slow corner         ss, -40 C, 1.60 V, 5% derate                  77.46 ns, 0.205 ns
-Setup and hold, fast corner         ff, -40 C, 1.95 V, 5% derate                  79.22 ns, 0.147 ns
+Setup and hold, slow corner         ss, -40 C, 1.60 V, 5% derate                  77.56 ns, 0.320 ns
+Setup and hold, fast corner         ff, -40 C, 1.95 V, 5% derate                  79.25 ns, 0.172 ns
 Co-simulation (``cosim``)           transistors with WINDOW 4, TARGET 16          done at 3 corners
-=================================== ============================================= ==================
+=================================== ============================================= =====================
 
-The bench's oscillator follows the model's equation at each corner (section 6),
-fitted to the model's 128 codes within 0.16%, and its dies cover the three
-corners at -3, 0 and +3 sigma of the mismatch spread, bank and coarse unit
-mismatch at three sigma, and dies placed at the range decision and between
-two codes. A case fails if the code left is more than one count farther from
-the target than the nearer of the two codes around it. The unit mismatch of
-the bank (0.3% a unit) is assumed, because the extracted core carries no
-mismatch. The flow places 557 cells in a 99.45 um square die (4278 um2 of
-cells) with OSC_CLK constrained at 100 ns and REF_CLK at 1000 ns.
+The bench's dies cover the three corners at -3, 0 and +3 sigma of the
+mismatch spread, dies placed half a count either side of both range
+decisions, dies between two codes in every range, ties and both end codes,
+with bank and coarse unit mismatch at three sigma. A case fails if the code
+left is more than one count farther from the target than the nearer of the
+two codes around it. The unit mismatch of the bank (0.3% a unit) is assumed,
+because the extracted core carries no mismatch. The bench's oscillator at
+each corner is a least-squares fit to the model's 192 codes of the run given
+here, within 0.19% of the model at every code. That fit landed after the run,
+so its 0 failures come from a later ``signoff sim signoff/weyro.toml logic``
+on the fitted bench, and the run itself used provisional values set near the
+planned ends of the trim, also with 0 failures.
 
-6. Error-and-noise model
+The co-simulated search left range 1 at tt, range 0 at ss_cold and range 2 at
+ff_hot, and raised DONE between 42.3 and 47.5 us into the run. The flow
+places 559 cells (4392 um2) in a 100.0 um square die, with OSC_CLK
+constrained at 100 ns and REF_CLK at 1000 ns.
+
+6. Temperature and supply
+=========================
+
+6.1 Drift
+---------
+
+Figure 2 shows the trimmed frequency over temperature and supply at the three
+corners. The trimmed bench kept range 0 code 60 at tt, range 0 code 21 at
+ss_cold and range 2 code 16 at ff_hot.
+
+.. figure:: drift_supply.png
+
+   Figure 2. Frequency at the trimmed code against temperature (1.8 V) and
+   supply (27 C), extracted core, trimmed bench of ``signoff run``.
+
+The drift against 27 C is given below (extracted core, trimmed bench).
+
+=========== ========= ========= ========= =========
+Corner      -40 C     0 C       85 C      125 C
+=========== ========= ========= ========= =========
+tt          -0.22%    +0.01%    -0.48%    -1.20%
+ss_cold     -0.30%    -0.03%    -0.43%    -1.12%
+ff_hot      -0.41%    -0.07%    -0.32%    -1.01%
+=========== ========= ========= ========= =========
+
+The binding row of 3% holds with a margin of 1.8%. The stretch row of 1% is
+missed at 125 C at all three corners, by up to 0.20%. The trimmed bench at
+the six pairings (crossing runs, ``make crossings``) reads -0.72% to -1.20% at
+125 C, and misses the stretch row at four of them. The rebuilt clamp of
+cmp_high, which holds the supply row at ss with passives low, lets the loop
+delay grow more from 27 to 125 C (design notes, section 34).
+
+6.2 Supply
+----------
+
+At 27 C the trimmed frequency moves by -0.45% and +0.31% at tt, -0.67% and
++0.42% at ss_cold, and -0.29% and +0.20% at ff_hot, at 1.62 and 1.98 V
+against 1.8 V (extracted core, trimmed bench). The crossing runs read at
+most -0.80% at the six pairings, at ss with passives low and 1.62 V. That
+pairing raises IB and every mirror current by about 15%, which cost the slow
+devices their headroom until cmp_high's clamp and the charge steering
+switches were rebuilt (design notes, section 34).
+
+6.3 Supply current
+------------------
+
+The macro draws 83.1 uA at tt, 1.8 V and 27 C at range 0 code 32 (extracted
+core, osc bench), against the 90 uA limit. The limit applies at typical only.
+Low passives raise every bias current, and the crossing runs read 102.0 uA at
+ss with passives low at 27 C and 1.8 V.
+
+6.4 Head resistance
+-------------------
+
+A res_high_po resistor in the kit's ngspice models is a head resistor in
+series with a body resistor. The body has tc1 = +0.514e-3/K, tc2 = 1.22e-6/K²
+and tnom = 30 C, and the head has no temperature coefficient. The two
+threshold legs take their balance partly from head resistance, as the table
+below shows for tt with nominal passives and 5 uA through each leg (head
+what-if run, ``python3 tools/whatif_heads.py``, schematic legs).
+
+======== ============== ======================
+Leg      Resistance     Share in heads
+======== ============== ======================
+RH (VH)  158.40 kOhm    30.70%
+RL (VL)  78.12 kOhm     0.28%
+======== ============== ======================
+
+The drift figures of section 6.1 therefore rest on the model's zero head
+coefficient. The kit's model file also carries a head model that is
+commented out and marked as still to be verified, with tc1 = -4.3e-4/K and
+tc2 = 12e-6/K². That model was not run.
+
+The what-if run simulates a copy of the trimmed bench at tt in which every
+res_high_po head carries the body's coefficient. The product netlist is not
+changed. The run was made on the same extracted core and cells as the
+sign-off run, and both netlists trimmed to range 0 code 60. The following
+table gives the drift against 27 C.
+
+======================================== ========= ========= ========= =========
+Netlist                                  -40 C     0 C       85 C      125 C
+======================================== ========= ========= ========= =========
+Product (kit models)                     -0.22%    +0.01%    -0.48%    -1.21%
+Heads with the body's coefficient        +1.25%    +0.66%    -2.14%    -4.16%
+======================================== ========= ========= ========= =========
+
+If the heads carried the body's coefficient on silicon, the drift would miss
+the binding 3% row at 125 C. The supply movement is unchanged by the heads
+(-0.45% and +0.30% at 1.62 and 1.98 V).
+
+7. Error-and-noise model
 ========================
 
 The model (``tools/period_model.py``) computes the period at every code of
-both ranges from block simulations at the same corner:
+the three ranges from block simulations at the same corner:
 
 .. code-block:: text
 
@@ -258,49 +480,53 @@ block runs, each made by the model bench through the corner's own models.
 ====================== ==========================================================
 Parameter              Block run
 ====================== ==========================================================
-VL, VH                 bias and thresholds with the comparators, operating point
+VL, VH                 bias and thresholds, operating point
 IC(V), ID(V)           ramp cell, DC sweep of RAMP in each direction
-Cup, Cdown             extracted core and switches at every code, charge of a
-                       ramp between the thresholds in each direction
+Cup, Cdown             extracted core and switches at every code of each range,
+                       charge of a ramp between the thresholds in each direction
 Qup, Qdown             comparators, ramp cell and wiring on RAMP, charge at the
-                       oscillator's slope less the ramp cell's DC current
+                       slope of range 1 code 32 less the ramp cell's DC current
 tdH, tdL, QH, QL       comparators, latch, clock buffer and ramp cell on an ideal
-                       ramp at the slopes of codes 0, 31, 32 and 63 of each range
+                       ramp at the slopes of codes 0 and 32 of each range and of
+                       range 2 code 63, interpolated between them
 Ron_b                  switches, DC drop at 1 uA
 ====================== ==========================================================
 
-The block figures at each corner are listed below.
+The block figures at each corner are listed below (model bench).
 
-=========================== ========== ========== ==========
-Figure                      tt         ss_cold    ff_hot
-=========================== ========== ========== ==========
-VL                          0.422 V    0.394 V    0.462 V
-VH                          0.852 V    0.797 V    0.892 V
-Load time, rising (ns)      9.16       10.37      8.45
-Load time, falling (ns)     10.74      11.72      9.68
-tdH at fast code 0          8.50 ns    10.62 ns   7.67 ns
-tdL at fast code 0          7.42 ns    8.02 ns    7.34 ns
-Ron of bit 0                1.95 kOhm  2.07 kOhm  2.03 kOhm
-=========================== ========== ========== ==========
+================================ ========== ========== ==========
+Figure                           tt         ss_cold    ff_hot
+================================ ========== ========== ==========
+VL                               0.422 V    0.394 V    0.462 V
+VH                               0.852 V    0.797 V    0.892 V
+Core at range 0 code 0           1.734 pF   1.900 pF   1.578 pF
+Core at range 2 code 63          3.867 pF   4.493 pF   3.308 pF
+Load time, rising                9.39 ns    10.36 ns   8.66 ns
+Load time, falling               10.70 ns   11.68 ns   9.62 ns
+tdH at range 0 code 0            9.16 ns    10.36 ns   8.82 ns
+tdL at range 0 code 0            7.28 ns    7.83 ns    7.28 ns
+================================ ========== ========== ==========
 
 The model is compared with the whole circuit on the transistors (extracted
-core) at codes 0, 31, 32 and 63 of each range. The table gives the model's
-error against the transistors.
+core) at codes 0, 31, 32 and 63 of each range, each corner at its own
+temperature and supply. The table gives the model's error against the
+transistors.
 
-=========== ======== ======== ======== ======== ======== ======== ======== ========
-Corner      fast 0   fast 31  fast 32  fast 63  slow 0   slow 31  slow 32  slow 63
-=========== ======== ======== ======== ======== ======== ======== ======== ========
-tt          -0.17%   -0.10%   -0.09%   -0.08%   -0.08%   -0.08%   -0.08%   -0.07%
-ss_cold     -0.11%   -0.10%   -0.10%   -0.09%   -0.08%   -0.07%   -0.07%   -0.06%
-ff_hot      -0.35%   -0.14%   -0.13%   -0.06%   -0.07%   -0.04%   -0.04%   -0.04%
-=========== ======== ======== ======== ======== ======== ======== ======== ========
+======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
+Corner  0/0      0/31     0/32     0/63     1/0      1/31     1/32     1/63     2/0      2/31     2/32     2/63
+======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
+tt      -0.16%   -0.15%   -0.14%   -0.13%   -0.13%   -0.11%   -0.11%   -0.09%   -0.09%   -0.08%   -0.08%   -0.07%
+ss_cold -0.16%   -0.13%   -0.13%   -0.11%   -0.11%   -0.09%   -0.09%   -0.07%   -0.08%   -0.07%   -0.06%   -0.06%
+ff_hot  -0.08%   -0.06%   -0.07%   -0.06%   -0.07%   -0.07%   -0.07%   -0.07%   -0.07%   -0.07%   -0.06%   -0.06%
+======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
 
-The model leaves out the kick of each comparator when it releases, which the
-load charge counts on one side of the threshold only, and the junction
-leakage of the off bits' floating plates. Its largest errors are at fast code
-0, where RAMP carries the least capacitance.
+Column headings give range and code. The model leaves out the kick of each
+comparator when it releases, which the load charge counts on one side of the
+threshold only, and the junction leakage of the off bits' floating plates.
+Its largest errors are at range 0 code 0, where RAMP carries the least
+capacitance.
 
-7. Period jitter
+8. Period jitter
 ================
 
 The period jitter is an estimate from small-signal noise analysis (.noise),
@@ -312,70 +538,80 @@ integrated over its half period and divided by the ramp current. The bias line
 PB reaches both thresholds and both ramp currents, so its noise is carried
 through all four paths at once, where it largely cancels. The blocks' own
 noises and the PB part are added as uncorrelated. The band runs from 1 kHz,
-below which slow noise is counted as frequency wander, to 1 GHz. Both poly
-resistor types make their full thermal noise in these runs (the deck checks
-each against 4kTR). The table gives the worse CLK edge at slow code 63, the
-worst code (jitter bench of ``signoff run``).
+below which slow noise is counted as frequency wander, to 1 GHz. The table
+gives the worse CLK edge at range 2 code 63, the worst code, with its parts
+(jitter bench of ``signoff run``).
 
 ========= ============= ======= ========== =========== =======
 Corner    Period jitter Ramp    Thresholds Comparators PB
 ========= ============= ======= ========== =========== =======
-tt        211 ps        89 ps   80 ps      134 ps      110 ps
-ss_cold   251 ps        110 ps  95 ps      124 ps      163 ps
-ff_hot    192 ps        73 ps   71 ps      147 ps      69 ps
+tt        257 ps        93 ps   97 ps      188 ps      111 ps
+ss_cold   280 ps        115 ps  102 ps     149 ps      181 ps
+ff_hot    259 ps        75 ps   85 ps      222 ps      71 ps
 ========= ============= ======= ========== =========== =======
 
-The estimate misses the stretch row's 100 ps at every corner.
+At range 0 code 0 the estimate reads 131, 136 and 138 ps. The estimate
+misses the stretch row's 100 ps at every corner. Halving the comparators'
+part needs about four times their current, because it falls as the square
+root of their input pairs' gm at a fixed bandwidth. The 90 uA supply row does
+not allow that (design notes, section 27).
 
-8. Start-up
+9. Start-up
 ===========
 
 The oscillator starts from a supply ramp without any reset or initial
 condition. Figure 3 shows the frequency period by period at tt for both supply
-ramps. After the 10 ns ramp it settles within 1% of its final period 4.6 us
-after the supply at tt and 8.5 us after it at ss_cold.
+ramps. After the 10 ns ramp it settles within 1% of its final period 4.5 us
+after the supply at tt, 8.5 us at ss_cold and 2.8 us at ff_hot. After the
+100 us ramp it is settled when the supply reaches its final value at every
+corner (0 us).
 
 .. figure:: startup.png
 
    Figure 3. Frequency period by period after a 10 ns and a 100 us supply
-   ramp, tt, fast code 32, extracted core (startup bench of ``signoff run``).
+   ramp, tt, range 0 code 32, extracted core (startup bench of ``signoff
+   run``).
 
-9. Layout
-=========
+10. Layout
+==========
 
-The core is drawn by ``layout/core.py`` (klayout.db) and measures 73.3 um by
-146.8 um. It holds four 13.1 um timing plates at the ends, the bank and
-coarse units of 2.64 um in a grid shielded by VSS on met3, and a ring of
-dummy units on VSS. Every top plate joins RAMP on met4, and each bit's
-bottom plates join on met3 to a port at the array's edge. Bits 0 to 2 sit
-next to their ports rather than at the centre of the array, which keeps
-their routes short. Figure 4 shows the drawn core.
+The core is drawn by ``layout/core.py`` (klayout.db) and measures 71.8 um by
+194.4 um. It holds four 11.80 um timing plates, two at each end, and the bank
+and coarse units of 2.40 um in a grid of 12 columns and 25 rows shielded by
+VSS on met3, with 116 dummy units on VSS. Every top plate joins RAMP on met4,
+and each bit's bottom plates join on met3 to a port at the array's edge. Bits
+0 to 3 have their ports at the left edge and bits 4 and 5, BC0 and BC1 their
+buses at the right edge. Figure 4 shows the drawn core.
 
 .. figure:: core_layout.png
 
    Figure 4. The drawn core (``make layout-picture``).
 
 The core passes DRC in KLayout's and Magic's rules, matches its schematic in
-LVS, and rises in capacitance at every code of both ranges at tt, ss_cold and
-ff_hot (``signoff run signoff/core.toml``: SIGNOFF PASS). The switches and all
-other blocks are not drawn yet.
+LVS (187 devices and 10 ports), and rises in capacitance at every code of the
+three ranges at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``:
+SIGNOFF PASS). The switches and all other blocks are not drawn yet.
 
-10. Unmet items
+11. Unmet items
 ===============
 
-The following items are not met. Each is listed in ``signoff/pending``,
-which CI prints.
+The following items are not met. Each is listed in the pending list, which
+CI prints (``make pending``).
 
 * The V-to-I loop's DC gain is 37.6 dB at ff_hot and 1.62 V against the
-  design's own 40 dB. Three attempts are recorded in design note 13. The
-  phase margin and every frequency row are met there.
-* At two crossings of process and passives outside the locked corners (ff
-  with passives high, ss with passives low, 27 C and 1.8 V), the range margin
-  reads 1.4% and 1.0% against 2%. The runs are recorded in the crossing runs.
-* The period jitter estimate misses its stretch row (section 7).
+  design's own 40 dB, and 38.3 and 38.8 dB at ff, 125 C and 1.62 V with
+  nominal and high passives (crossing runs). The row is out of reach after
+  three recorded attempts (design notes, section 13). The phase margin and
+  every frequency row are met there.
+* The drift stretch row (1%) is missed at 125 C: -1.20% at tt, -1.12% at
+  ss_cold and -1.01% at ff_hot, and up to -1.20% at four of the six pairings
+  (section 6.1).
+* The period jitter estimate misses its stretch row, 257 to 280 ps against
+  100 ps (section 8).
 * Only the core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.
 
-The plots in this datasheet are made by ``make datasheet`` (``tools/plots.py``)
-from the last ``signoff run signoff/weyro.toml``, except Figure 4, which
-``make layout-picture`` makes from the drawn core.
+The sign-off run given here ends SIGNOFF OPEN, with the loop DC gain row as
+its one open item. The plots in this datasheet are made by ``make datasheet``
+(``tools/plots.py``) from the last ``signoff run signoff/weyro.toml``, except
+Figure 4, which ``make layout-picture`` makes from the drawn core.

@@ -26,7 +26,7 @@ CAP_FAST  = 2e-12
 CAP_SLOW  = 4e-12
 SLOPE     = CURRENT / CAP_FAST                      # 5 mV/ns at code 0
 
-FAST, SLOW = "fast code 0", "slow code 63"
+FAST, SLOW = "fastest code 0", "slowest code 63"
 
 
 # ---------------------------------------------------------------------------

@@ -38,7 +38,7 @@ F_HIGH = 1e9
 POINTS_PER_DECADE = 4000
 
 OPERATING_POINT = ("vl_static", "vh_static", "i_charge", "i_discharge", "cap_code0", "cap_code63")
-CODES           = {"fast code 0": "cap_code0", "slow code 63": "cap_code63"}
+CODES           = {"fastest code 0": "cap_code0", "slowest code 63": "cap_code63"}
 EDGES           = {"rising": "low", "falling": "high"}
 
 # own noise of each block with PB held, and PB itself

@@ -14,8 +14,11 @@ legs, whose resistor mix cancels their first-order temperature coefficient.
 Two continuous-time comparators, biased from their own PTAT cores so that
 their delay holds over temperature, set and reset a NAND latch, and an
 inverter chain drives CLK. The timing capacitor is a drawn MIM array: four
-plates, a 6-bit binary bank and a coarse capacitor of 59 bank units, which
-selects one of two overlapping trim ranges (COARSE = 0 is the fast range).
+11.80 um plates, a 6-bit binary bank of 2.40 um units and two coarse
+capacitors of 60 bank units each. COARSE[1:0] (pins COARSE0 and COARSE1) is a
+thermometer code that selects one of three overlapping trim ranges: 00 is
+range 0 (fastest), 01 range 1 and 11 range 2 (slowest). TRIM[5:0] selects the
+code within the range, and `trim_search` finds both in production.
 
 ```
 VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN--> latch
@@ -24,7 +27,7 @@ VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN-
                           |                           |                              |
                         RAMP ------------------------+                           DN  v
                           |                                                     clkbuf --> CLK
-TRIM[5:0], COARSE --> switches --B0..B5, BC--> core (drawn)
+                        core (drawn) <--B0..B5, BC0, BC1-- switches <-- TRIM[5:0], COARSE[1:0]
 ```
 
 ## Results
@@ -37,47 +40,57 @@ rows, from one run of `signoff run signoff/weyro.toml` at the corners tt
 model come from the error-and-noise model, which takes its parameters from
 block runs with the extracted core at the same corner. Rows with a
 temperature or supply in their definition run at 27 C and 1.8 V at each
-process corner. `doc/datasheet.rst` gives every figure at each corner.
+process corner. The pairing rows run the range and overlap decks at the six
+pairings of tt, ss and ff with passives high and low, at 27 C and 1.8 V.
+`doc/datasheet.rst` gives every figure at each corner and pairing.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
-| Trimmed frequency error | within 0.5% | +0.21% | ss_cold | met |
-| Fast range code 0 above 4 MHz | at least 2% | 6.2% | ss_cold | met |
-| Slow range code 63 below 4 MHz | at least 2% | 5.6% | ff_hot | met |
-| Drift, -40 to 125 C | within 3% | -0.79% | ff_hot | met |
-| Supply, 1.62 and 1.98 V | within 1% | -0.81% | ss_cold | met |
+| Trimmed frequency error | within 0.5% | -0.17% | ss_cold | met |
+| Range 0 code 0 above 4 MHz | at least 2% | 12.1% | ss_cold | met |
+| Range 2 code 63 below 4 MHz | at least 2% | 11.3% | ff_hot | met |
+| Drift, -40 to 125 C | within 3% | -1.20% | tt, 125 C | met |
+| Supply, 1.62 and 1.98 V | within 1% | -0.67% | ss_cold, 1.62 V | met |
 | Monotonic (model) | 1 | 1 | every corner | met |
-| Largest step (model) | at most 0.8% | 0.67% | ss_cold | met |
-| Supply current | at most 90 uA | 81.6 uA | tt | met |
+| Largest step (model) | at most 0.8% | 0.59% | ss_cold | met |
+| Supply current | at most 90 uA | 83.1 uA | tt | met |
 | OTA loop phase margin | at least 55 deg | 65.7 deg | ff_hot | met |
-| Frequency at fast code 32 | 3.4 to 4.6 MHz | 4.20 MHz | tt | met |
+| Frequency at range 0 code 32 | 3.4 to 4.6 MHz | 4.495 MHz | tt | met |
 | Trim search done (co-simulation) | 1 | 1 | every corner | met |
-| Error at the searched code | within 12.5% | +3.3% | tt | met |
-| Start-up settling | at most 20 us | 8.5 us | ss_cold | met |
-| Model against transistors | within 0.5% | -0.35% | ff_hot, fast code 0 | met |
-| Range, 8 mismatch samples | at least 2% | 23.0% | tt | met |
-| Trim search bench (50 dies) | 0 failures | 0 | | met |
+| Error at the searched code | within 12.5% | +2.52% | ss_cold | met |
+| Start-up settling | at most 20 us | 8.5 us | ss_cold, 10 ns ramp | met |
+| Model against transistors | within 0.5% | -0.16% | ss_cold, range 0 code 0 | met |
+| Range 0 code 0, 8 mismatch samples | at least 2% | 29.9% | tt | met |
+| Range 2 code 63, 8 mismatch samples | at least 2% | 31.0% | tt | met |
+| Trim search bench (89 dies) | 0 failures | 0 | | met |
 | Reset test | 0 unknown outputs | 0 | | met |
 | Flow: route violations | 0 | 0 | sky130hd | met |
-| Flow: setup and hold slack | at least 0 | 77.46 ns, 0.147 ns | slow, fast | met |
-| Drift (stretch) | within 1% | -0.79% | ff_hot | met |
-| Period jitter (stretch, estimate from .noise) | at most 100 ps | 251 ps | ss_cold | missed |
-| Half the bracketing gap (own) | at most 0.5% | 0.32% | ss_cold | met |
-| Range overlap at the probe code (own) | at least 0 | 1.5% | ff_hot | met |
-| VL and VH at the trip (own) | within 1 mV | -0.40 mV | ff_hot | met |
+| Flow: setup and hold slack | at least 0 | 77.56 ns, 0.172 ns | slow, fast | met |
+| Drift (stretch) | within 1% | -1.20% | tt, 125 C | missed |
+| Period jitter (stretch, estimate from .noise) | at most 100 ps | 280 ps | ss_cold, range 2 code 63 | missed |
+| Half the bracketing gap (own) | at most 0.5% | 0.26% | ss_cold | met |
+| Overlap of adjacent ranges (own) | at least 0 | 0.97% | ff_hot, range 1 to 2 | met |
+| VL and VH at the trip (own) | within 1 mV | -0.41 mV | ff_hot | met |
 | OTA output margin, 1.62 and 1.98 V (own) | at least 0.1 V | 0.16 V | ff_hot, 1.62 V | met |
-| Loop DC gain, 1.62 and 1.98 V (own) | at least 40 dB | 37.6 dB | ff_hot, 1.62 V | missed |
-| cmp_high offset, -40 to 125 C (own) | within 1 mV | -0.67 mV | ff_hot, 125 C | met |
-| Range less three sigmas of 30 samples (own goals) | at least 2% | 2.3% | code 63 | met |
+| Loop DC gain, 1.62 and 1.98 V (own) | at least 40 dB | 37.6 dB | ff_hot, 1.62 V | missed, out of reach |
+| cmp_high offset, -40 to 125 C (own) | within 1 mV | -0.42 mV | ff_hot, 125 C | met |
+| Range 0 code 0 at the six pairings (own) | at least 2% | 6.96% | ff, passives high | met |
+| Range 2 code 63 at the six pairings (own) | at least 2% | 6.80% | ss, passives low | met |
+| Overlap at the six pairings (own) | at least 0 | 0.96% | tt, passives low, range 1 to 2 | met |
+| Locked-corner range less three sigmas (own goals) | at least 2% | 7.72% | ff_hot, range 2 code 63 | met |
+| Pairing range less three sigmas (own goals) | at least 2% | 3.19% | ss, passives low, range 2 code 63 | met |
 
-The mismatch spread of the end codes is 1.07% (sigma over mean of 30 samples
-at tt). The drawn core passes DRC in KLayout's and Magic's rules, matches its
-schematic in LVS and is monotonic in capacitance over both ranges at the three
+The mismatch spread is 1.24% at range 0 code 0 and 1.20% at range 2 code 63
+(sigma over mean of 30 samples at tt), and the goals charge three of these
+sigmas against the worst margins. The run ends SIGNOFF OPEN, with the loop DC
+gain row, out of reach after three recorded attempts, as its open item. The
+drawn core passes DRC in KLayout's and Magic's rules, matches its schematic in
+LVS and is monotonic in capacitance over the three ranges at the three
 corners (`signoff run signoff/core.toml`). The four planted faults (two in
 circuits, one in the layout, one in the logic) are each caught by their rows.
 Rows that are not met are listed with their reasons in `signoff/pending`,
-which CI prints. The runs at the corner crossings and the six pairings of
-process and passives are recorded in `doc/crossings.rst`.
+which CI prints. The runs at the corner crossings and the trimmed bench at the
+six pairings are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -88,7 +101,7 @@ the sky130A PDK under `$PDK_ROOT`. The test command installs the Python
 packages that the tools import (NumPy, pytest, klayout and matplotlib). Only
 `SIGNOFF PASS`, the last line of a `signoff run`, means signed off.
 
-The main job, the whole circuit at code 32 of the fast range at typical,
+The main job, the whole circuit at code 32 of range 0 at typical,
 printing frequency and supply current:
 
     make osc
@@ -108,8 +121,8 @@ plots from the last `signoff run signoff/weyro.toml`.
 delays and offsets and the bias operating point at the three corners, the bias
 at tt and 1.62 V, dV at the six pairings of process and passives, and the trim
 search over a spread of dies in Icarus. `make crossings` runs the block
-benches at the corner crossings and the range and overlap benches at the six
-pairings of process and passives. `make layout` draws the core into
+benches at the corner crossings, and the range, overlap and trimmed benches at
+the six pairings of process and passives. `make layout` draws the core into
 `build/gds/core.gds` and `make layout-picture` redraws `doc/core_layout.png`.
 
 ## Layout of the repository
