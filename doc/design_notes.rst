@@ -429,8 +429,8 @@ Two causes were found. cmp_high's clamp pair had its wells on VDD, so at
 the clamp held D2 far above the trip level. The charge steering switch was a
 regular-threshold pfet, which needs about 1.15 V of Vsg at ss, so SRC sat
 near 1.15 V and left the charge source 0.09 V of headroom at the top of the
-ramp. Four clamps were tried with both wells on D1, which equals D2 at the
-trip (cmp_delay at seven conditions):
+ramp. The clamps were moved to wells on D1, which equals D2 at the trip, and
+sized over six tries (cmp_delay at seven to eight conditions each):
 
 1. 4/0.5: supply movement of the delay 0.24 ns, but cmp_high's offset read
    -3.45 mV at ff and 125 C, because DIBL let xcl2, with about 1 V across it,
@@ -438,12 +438,27 @@ trip (cmp_delay at seven conditions):
 2. 4/2 and 8/4: offsets within 0.2 mV, but cmp_high slowed by 1.6 and 6.8 ns
    at tt and its supply movement came back (0.53 ns).
 3. 8/1: offsets within -0.89 mV, delay 1.5 ns longer at tt.
-4. 16/1: offsets within -0.39 mV at every condition, supply movement of the
-   delay 0.26 ns at ss with passives low and 0.44 ns at ss, -40 C. Kept.
+4. 16/1 with the trip current of 50 nA: offsets within -0.39 mV, supply
+   movement of the delay 0.26 ns at ss with passives low. The trimmed drift
+   at 125 C then read -1.36% at ss_cold, against -0.79% before. In weak
+   inversion D2 rests n*kT/q*ln(I_excess/I_trip) above the trip, which grows
+   hot, and the delay sum at the 3.9 pF slope rose 2.8 ns from -40 to 125 C
+   at ss against 1.6 ns before.
+5. 16/1 with xcg at 0.42/4 and 0.42/2 (four and eight times the trip
+   current): the hot rise came back near the old one, but the offset reached
+   -0.83 and -0.95 mV at ff_hot.
+6. 20/1.25 with xcg at 0.42/2 (0.4 uA): offset -0.42 mV at ff_hot and at
+   most -0.67 mV at the crossings, rise of the delay sum 2.3 ns from -40 to
+   125 C. Kept.
 
 The steering pair became pfet_01v8_lvt 2/0.35, which raised the charge
-source's headroom at 1.62 V from 0.09 to 0.28 V. The same die then moves
--0.72% at 1.62 V (headroom through pairing_run, range 2, code 32).
+source's headroom at 1.62 V from 0.09 to 0.28 V. The trimmed bench at the six
+pairings (make crossings) then reads -0.80% to +0.42% over the supply, the
+worst at ss with passives low. The drift holds within -1.20%, so the 3% row
+is met, but the 1% stretch row, met before at -0.79%, is now missed at 125 C
+at tt (-1.20%) and at four of the six pairings. A tilt of the legs' balance
+towards more head resistance would recover it, and was not made, because the
+drift already leans on the kit's head model (design review, L3).
 
 35. Delay run missed the turn of the ramp at ff_hot
 ===================================================
