@@ -195,7 +195,7 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - CI took 21 of its 30 minutes, 7 of them in the planted faults, leaving little room for the pairing bench.
      - risks CI time
      - The model bench runs its whole-circuit checks four at a time with records sized from the model, and its DC deck drops the comparators (design note 36). The pairing bench runs its 12 decks six at a time.
-     - model at tt: 46 s. .ci/run on a clean clone: see the closing record of this landing.
+     - model at tt: 46 s. .ci/run on a clean clone with an empty HOME on 8 cores: green in 15 min 1 s (weyro spec 790 s, faults 90 s). Met.
    * - L6
      - make osc, the main job, stopped on a fresh clone because nothing drew the core's layout.
      - blocks the main job
