@@ -171,14 +171,20 @@ def errors(log_text):
     return [line.strip() for line in log_text.splitlines() if ERROR.search(line)]
 
 
+def kit_root():
+    """$PDK_ROOT, which must hold sky130A."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
+        raise PairingError("PDK_ROOT is not set or holds no sky130A")
+    return pdk_root
+
+
 def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
         netlist=None, folder=None):
     """Run deck at one pairing and return its figures. netlist, the text of
     the cells, replaces the listed cells; folder replaces the run folder
     under build/pairings."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
-        raise PairingError("PDK_ROOT is not set or holds no sky130A")
+    pdk_root = kit_root()
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise PairingError("ngspice is not on the PATH")
@@ -225,9 +231,7 @@ def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1
     """Run tools/trimmed.py at one pairing with the given cells' text, as
     signoff would run it, and return its figures. jobs sets the bench's own
     parallel runs."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, "sky130A").is_dir():
-        raise PairingError("PDK_ROOT is not set or holds no sky130A")
+    pdk_root = kit_root()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(pdk_root, process, res, cap, vdd, temp, cells=None))
