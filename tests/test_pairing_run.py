@@ -29,6 +29,24 @@ def test_header_ff_crossing_names_low_and_nominal_files():
     assert "rescap/res_low__cap_typical.spice" in text
 
 
+def test_header_without_seed_draws_no_mismatch():
+    text = pairing_run.header("/pdk", "fs", "high", "high", 1.8, 27)
+    assert ".param MC_MM_SWITCH=0" in text
+    assert ".option seed=1 " in text
+
+
+def test_header_with_seed_draws_that_sample():
+    text = pairing_run.header("/pdk", "fs", "high", "high", 1.8, 27, seed=7)
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_MM_SWITCH=0" not in text
+    assert ".option seed=7 " in text
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, "4"])
+def test_bad_seed_is_refused(seed):
+    with pytest.raises(pairing_run.PairingError):
+        pairing_run.header("/pdk", "tt", "nom", "nom", 1.8, 27, seed=seed)
+
+
 def test_unknown_corner_is_refused():
     with pytest.raises(pairing_run.PairingError):
         pairing_run.header("/pdk", "xx", "nom", "nom", 1.8, 27)

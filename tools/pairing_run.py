@@ -41,10 +41,13 @@ class PairingError(Exception):
 # header and netlist
 # ---------------------------------------------------------------------------
 
-def header(pdk_root, process, res, cap, vdd, temp, seed=1,
+def header(pdk_root, process, res, cap, vdd, temp, seed=None,
            options="reltol=1e-4", cells="cells.spice"):
-    """Model files, seed, temperature and supply of one pairing. A bench
+    """Model files, seed, temperature and supply of one pairing. A seed (1
+    or more) draws one mismatch sample, as signoff's samples do. A bench
     that includes its own netlist takes cells=None."""
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise PairingError(f"a mismatch seed is a whole number of 1 or more, not {seed!r}")
     if process not in PROCESSES:
         raise PairingError(f"unknown process '{process}'")
     for name, value in (("res", res), ("cap", cap)):
@@ -56,7 +59,7 @@ def header(pdk_root, process, res, cap, vdd, temp, seed=1,
     rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
     lines = [
         f"* run at {process}, {vdd} V, {temp} C, res {res}, cap {cap}",
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={0 if seed is None else 1}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -71,7 +74,7 @@ def header(pdk_root, process, res, cap, vdd, temp, seed=1,
         f".include {combined}/corners/{process}/specialized_cells.spice",
         f".include {combined}/rescap/{rescap}.spice",
         f".include {combined}/rescap/{rescap}__lin.spice",
-        f".option seed={seed} {options}".rstrip(),
+        f".option seed={seed or 1} {options}".rstrip(),
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
@@ -180,10 +183,10 @@ def kit_root():
 
 
 def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
-        netlist=None, folder=None):
+        netlist=None, folder=None, seed=None):
     """Run deck at one pairing and return its figures. netlist, the text of
     the cells, replaces the listed cells; folder replaces the run folder
-    under build/pairings."""
+    under build/pairings; seed draws one mismatch sample."""
     pdk_root = kit_root()
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -194,10 +197,11 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
 
     listed, pattern, drawn = library_cells()
     deck_text = deck.read_text()
-    text = compose(deck_text, header(pdk_root, process, res, cap, vdd, temp), vdd)
+    text = compose(deck_text, header(pdk_root, process, res, cap, vdd, temp, seed), vdd)
     if folder is None:
+        sample = "" if seed is None else f"_seed{seed}"
         folder = (ROOT / "build" / "pairings" / deck.stem
-                  / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C")
+                  / f"{process}_res{res}_cap{cap}_{vdd:g}V_{temp:g}C{sample}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if netlist is None:
@@ -227,14 +231,15 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
 # trimmed bench
 # ---------------------------------------------------------------------------
 
-def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1800):
+def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1800, seed=None):
     """Run tools/trimmed.py at one pairing with the given cells' text, as
     signoff would run it, and return its figures. jobs sets the bench's own
-    parallel runs."""
+    parallel runs; seed draws one mismatch sample, kept by every run of the
+    bench."""
     pdk_root = kit_root()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(pdk_root, process, res, cap, vdd, temp, cells=None))
+    (folder / "header.spice").write_text(header(pdk_root, process, res, cap, vdd, temp, seed, cells=None))
     (folder / "cells.spice").write_text(netlist)
     environment = dict(os.environ, OMP_NUM_THREADS="1",
                        SIGNOFF_DIR=str(folder),
@@ -242,7 +247,8 @@ def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1
                        SIGNOFF_NETLIST=str(folder / "cells.spice"),
                        SIGNOFF_CORNER=f"{process}_res{res}_cap{cap}",
                        SIGNOFF_PROCESS=process, SIGNOFF_RES=res, SIGNOFF_CAP=cap,
-                       SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
+                       SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
+                       SIGNOFF_SEED="" if seed is None else str(seed))
     command = [sys.executable, str(ROOT / "tools" / "trimmed.py"), "--jobs", str(jobs),
                "--timeout", str(timeout)]
 
