@@ -81,12 +81,24 @@ review: trim-rate
 	        --res $$passives --cap $$passives || exit 1; \
 	done; done
 
-# block benches at the corner crossings, and the range, overlap and trimmed
-# benches at the six pairings, with the core extracted
+# block benches at the corner crossings, cmp_delay, range, overlap and trimmed
+# at the ten pairings, trimmed mismatch samples and the head variants, with the
+# core extracted
+CROSSINGS_JOBS ?= 4
+
+# The exit status goes through a file because tee would hide a failed run.
 crossings: deps layout
 	signoff extract signoff/core.toml core
 	mkdir -p build/crossings
-	$(PYTHON) tools/crossings.py --jobs 4 | tee build/crossings/results.txt
+	{ $(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS); echo $$? > build/crossings/status; } \
+	    | tee build/crossings/results.txt
+	@exit $$(cat build/crossings/status)
+
+.PHONY: heads
+
+# trimmed drift at tt with the kit's, the body's and the commented head coefficients
+heads: layout
+	signoff sim $(CONFIG) heads
 
 # ---------------------------------------------------------------------------
 # Layout

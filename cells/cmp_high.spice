@@ -8,7 +8,7 @@
 * ---------------------------------------------------------------------------
 * Same core as cmp_low, so the delay holds over temperature. PB drives only
 * xkick and xfl, whose drains sit on diodes, so no PB-gated drain swings.
-xkick   G1    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xkick   G1    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xm1     G1    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xm2     PT    G1   S2   VSS sky130_fd_pr__nfet_01v8     w=16   l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xr      S2    VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
@@ -16,12 +16,13 @@ xpt     PT    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as
 xpc     G1    PT   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * flat offset current
-* Do not widen xfl or narrow xkick, or the core can rest at zero.
-xfl     PT    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* About twice cmp_low's, so the tail rises about 1.9 times from -40 to 125 C and
+* holds the gain stage's delay, which grows as kT/q hot. The kick is doubled
+* with it, because xm2 must sink more on the kick alone than xfl sources, or
+* the core can rest at zero.
+xfl     PT    PB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* tail, six copies of xm1 (5.6 uA at 27 C)
-* The kick rides on xm1, so this tail rises less with temperature than
-* cmp_low's, about 1.4 from -40 to 125 C.
+* tail, six copies of xm1
 xtail   TAIL  G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=12   l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * tail hold, about 0.5 pF
@@ -36,9 +37,10 @@ xct     TAIL  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xin_h   D1    VH   TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xin_r   D2    RAMP TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* mirror load, 18 um2 at W/L 0.5 for 0.5 mV per device
-xld1    D1    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=6   ad=0.87  as=0.87  pd=6.58  ps=6.58
-xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=3    l=6   ad=0.87  as=0.87  pd=6.58  ps=6.58
+* mirror load, 72 um2 at W/L 2
+* The wide load lowers the replica's current for a short gain stage.
+xld1    D1    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=6   ad=3.48  as=3.48  pd=24.58 ps=24.58
+xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=6   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * clamp
 * While the ramp sits below VH, xcl2 takes the mirror's excess from D2 into
@@ -61,13 +63,16 @@ xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as
 * The load current is set by a replica of one gain device biased from D1, the
 * first stage's balanced level. The stage then trips where D2 equals D1 at
 * every corner and temperature, whatever the sizes of the two stages.
-xrep    NR    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xrep    NR    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xnr     NR    NR   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* three replica units, about 1.6 uA each at balance
-xcs1    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcs2    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcs3    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
+* three replica units at L = 1.25
+* A shorter length puts less gate charge on D2, but short units lose the
+* gain that holds the trip on D1 against DIBL. At ff_hot and 125 C the
+* offset read -2.1 mV at L = 0.5 and -0.97 mV at L = 1, against -0.71 mV here.
+xcs1    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs2    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs3    OUT1  D2   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcsld1  OUT1  NR   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcsld2  OUT1  NR   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcsld3  OUT1  NR   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42

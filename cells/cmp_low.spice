@@ -46,18 +46,25 @@ xct     TAIL  VDD  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xin_l   D1    VL   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=2   nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xin_r   D2    RAMP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=48   l=2   nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* mirror load, regular nfet 3/4 for 0.55 mV per device
-xld1    D1    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
-xld2    D2    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=4   ad=0.87  as=0.87  pd=6.58  ps=6.58
+* mirror load, lvt nfet 12/4
+* D2 can rise only to TAIL less a Vdsat, and TAIL falls with the pair's Vsg
+* when hot. A regular 3/4 load held D1 so high that D2 rose 80 mV past it at
+* fs and 125 C, which starved the gain stage and stretched the loop delay by
+* 5 ns. The lvt load at W/L 3 sits about 0.2 V lower.
+xld1    D1    D1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
+xld2    D2    D1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=12   l=4   ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * clamp
 * While the ramp sits above VL, xcl2 feeds the mirror's demand on D2 from
 * TAIL, so D2 rests about 0.15 V below its trip level instead of at VSS, and
 * xin_l keeps its balanced current. xcl1 and xcl2 are a matched pair, so at
-* the trip each carries the same 60 nA into its side and adds no offset.
+* the trip each carries the same current into its side and adds no offset.
+* xcg sets about 0.25 uA there. The rest level below the trip is
+* n*kT/q*ln(I_excess/I_trip), so a larger trip current leaves D2 less to slew
+* and less that grows hot.
 xcl1    CG    CG   D1   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xcl2    TAIL  CG   D2   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xcg     CG    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcg     CG    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------
 * gain stage
@@ -66,15 +73,16 @@ xcg     CG    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as
 * first stage's balanced level. The stage then trips where D2 equals D1 at
 * every corner and temperature, and its rail-to-rail load hangs on the local
 * diode PR rather than on PB.
-xrep    PR    D1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xrep    PR    D1   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xpr     PR    PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* three replica units, about 0.7 uA each at balance
-* The loads are 3.4 um2 each because the first stage's gain at the trip is
-* near 10, which leaves their mismatch at 0.6 mV on the input.
-xcs1    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcs2    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xcs3    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* three replica units, about 1 uA each at balance
+* Short lvt units put a third of the old gate charge on D2 for the same
+* current, which halves the stage's share of the delay. Their mismatch is
+* divided by the first stage's gain at the trip.
+xcs1    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs2    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcs3    OUT1  D2   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcsld1  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
 xcsld2  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
 xcsld3  OUT1  PR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26

@@ -1,0 +1,14 @@
+* two cells in the form of the bench netlist, shortened
+.subckt vtoi VDD VSS VREF PB
+xrb     RB   VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=40
+xfol    PB   VREF RB  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends vtoi
+
+.subckt thresholds VDD VSS PB VL VH
+xleg_l  VL   PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrl_g   VL   L1   sky130_fd_pr__res_generic_po w=2    l=3000
+xrl_h   L1   VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=15
+xrh_g   VH   H001 sky130_fd_pr__res_generic_po w=2    l=40
+xrh001  H001 H002 VSS sky130_fd_pr__res_high_po w=1.41 l=1.9
+xrh002  H002 VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=1.9
+.ends thresholds
