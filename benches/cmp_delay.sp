@@ -13,12 +13,14 @@ xlevels vdd 0 pb vl vh thresholds
 * ---------------------------------------------------------------------------
 * timing ramp
 * ---------------------------------------------------------------------------
-* From 0.25 V up to 1.25 V at 10 uA, then down to 0.15 V, where it is held.
+* From 0.25 V up to 1.45 V at 10 uA, then down to 0.15 V, where it is held.
 * The wide swing keeps both thresholds inside it when a mismatch sample moves
 * the bias by 15%, and the comparators' input pairs take some of the charge.
+* VH reaches 1.09 V at fs and 125 C, and a ramp that turned at 1.25 V crossed
+* it by only 7 mV there.
 .param ctiming = 2.1p
-.param t_top   = {1.0*ctiming/10u}
-.param t_end   = {t_top + 1n + 1.1*ctiming/10u}
+.param t_top   = {1.2*ctiming/10u}
+.param t_end   = {t_top + 1n + 1.3*ctiming/10u}
 iramp   0 ramp pwl(0 10u {t_top} 10u {t_top+1n} -10u {t_end} -10u {t_end+1n} 0)
 cramp   ramp 0 {ctiming}
 .ic v(ramp) = 0.25
@@ -43,7 +45,7 @@ xhigh_s  vdd 0 pb ramp_h vh_s highn_s cmp_high
 xstate_s vdd 0 lown_s highn_s up_s dn_s latch
 
 .options method=gear
-.tran 0.05n 900n 0 0.2n
+.tran 0.05n 1100n 0 0.2n
 .save v(ramp) v(vl) v(vh) v(lown) v(highn) v(lown_s) v(highn_s) v(vdd)
 
 .control

@@ -37,11 +37,11 @@ gpb     pb pbref pb pbref 0
 * ---------------------------------------------------------------------------
 * vhold shorts RAMP, so the ramp cell's output noise current flows through it,
 * and hsense turns that current into a voltage without noise of its own
-* (1 V per A). 0.55 V lies inside the swing at every corner. vup selects
+* (1 V per A). 0.80 V lies inside the swing at every corner. vup selects
 * charge (vdd) or discharge (0).
 vup     up   0 {vdd}
 xramp   vdd 0 pb up ramp ramp
-vhold   ramp 0 0.55 ac 1
+vhold   ramp 0 0.80 ac 1
 hsense  isense 0 vhold 1
 
 * timing capacitor and trim switches, all pins on one source

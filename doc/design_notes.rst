@@ -491,3 +491,89 @@ code 63 now runs near 2.5 MHz rather than 2.9 MHz, so the co-simulation's
 stop time from the RTL's cycle count grew from t_start + 42.5 us to t_start +
 47 us. At ff_hot the co-simulated die moved to range 2 and raised DONE at
 47.44 us, 3.56 us before the deck's limit (cosim at ff_hot).
+
+38. Loop delay at fs and 125 C
+==============================
+
+The new delay bench (tools/delay.py, whole circuit with the extracted core)
+measures the time that the ramp spends above VH and below VL each period,
+which is the loop-delay term 2·(tdL + tdH) of the period. On the three-range
+design it read 26.5 to 52.5 ns, and at fs with passives low it grew by
+11.3 ns from 27 to 125 C (code 0 of the fastest range), against the 1 ns of
+its own row. Stage delays on a driven ramp put most of it in cmp_low's gain
+stage, 4.1 ns at 27 C and 7.5 ns at 125 C. cmp_low's D2 can rise only to TAIL
+less a Vdsat, TAIL follows VL plus the input pair's Vsg, which falls when
+hot, and the regular nfet mirror load held D1 near 0.72 V. At fs and 125 C
+D2 then rose only 80 mV past D1, where the gain units carried about five
+times their balance current instead of fifty. The load, replica and gain
+units are now nfet_01v8_lvt, the load 12/4, and D1 sits about 0.2 V lower.
+The excursion at fs with passives low and 125 C fell to +1.7 ns (delay
+bench). The attempt is recorded as loop delay, attempt 1.
+
+39. Short gain stages and cmp_high's offset
+===========================================
+
+With the gain units of both comparators at 0.42/0.5 and wider first-stage
+loads to keep the replica current, the delay sum at tt fell by 18% and its
+excursions over temperature by about a third (driven ramp). cmp_high's
+offset then read -1.0 mV at tt and -2.1 mV at ff_hot and 125 C (cmp_delay),
+outside its own row of 1 mV. The replica sits at a larger Vsd than the units
+at the trip, and a short unit's DIBL moves its current by enough that the
+gain stage, whose gain is low at that length, trips before D2 reaches D1. A
+skewed output inverter, which would have cut OUT1's swing, made it worse
+(-8 mV at ff_hot). cmp_high's units and replica are now 0.42/1.25 (-0.71 mV
+at ff_hot), and cmp_low keeps its short units (offset within -0.51 mV).
+Recorded as loop delay, attempt 2.
+
+40. Loop delay still rising when hot
+====================================
+
+After notes 38 and 39 the loop delay still rose by about 7% from 27 to 125 C
+at tt. Each comparator's first stage rests on a clamp level that lies
+n·kT/q·ln(I_excess/I_trip) from the trip, and each gain stage waits for D2
+to pass D1 by a few n·kT/q, so both grow with temperature at a flat gm.
+cmp_low's clamp trip current was raised fourfold, which took 1.2 ns off its
+first stage but gave most of it back in the gain stage, whose input the
+clamp then loads. cmp_high's tail, which rose only 1.4 times from -40 to
+125 C because the flat kick rides on xm1, was steepened with 1.8 times the
+flat offset current and a doubled kick. Four settings of that current showed
+that a steeper tail lifts the cold end of the delay about as much as it
+lowers the hot end, and that the hot end moves the other way at fs with
+passives high, where cmp_high's first stage speeds up when hot. The delay
+bench reads -1.24 to +2.70 ns over temperature and up to +1.14 ns at 1.62 V
+(sf with passives high and low). The rows stay missed after three recorded
+attempts (loop delay, attempts 1 to 3). At 1.62 V the whole circuit reads
+about 0.7 ns more than the driven ramp, because the raised VH of note 41
+leaves the charge source less headroom at the top of the ramp.
+
+41. Head share and threshold ratio
+==================================
+
+The legs took their tilt from 31% of RH in heads, which the kit models with
+no coefficient. With the comparators of notes 38 to 40, the whole circuit at
+tt and range 0 code 60 (the trimmed code, at -40, 27 and 125 C, with the
+three head models of tools/heads.py) read -0.53% and -0.93% at -40 and
+125 C with the kit's heads, +0.90% and -3.87% with heads at the body's coefficient, and -4.70% and
+-4.09% with the kit's commented coefficient. Heads at the body's coefficient
+are the legs' bodies alone, so the estimate that bodies alone hold about
+-1.6% at 125 C did not hold: the bodies' curvature, (VH·bH - VL·bL)/dV, takes
+about 1.5% at 125 C by itself, and the loop delay still rises there.
+
+The frequency's coefficient is -(VH·aH - VL·aL)/dV. With fewer heads, aH
+rises towards the body's 0.514e-3/K, and the only other lever is the ratio
+VL/VH at a fixed dV, since RL is already 96% generic. Four legs were tried
+at tt range 0 code 60 (whole circuit, three temperatures, the three head
+models):
+
+1. 16% heads, VL 0.50 V, dV 0.37 V: kit -0.92% and -0.90%, commented -3.54%
+   at -40 C.
+2. 11% heads, VL 0.55 V, dV 0.42 V: commented -3.05% at 125 C.
+3. 11% heads, VL 0.58 V: every model within 2.91%.
+4. 11% heads, VL 0.60 V, VH 1.04 V, dV 0.43 V (96 segments of 7.43 um):
+   kit -0.67% and -1.39%, body -0.06% and -2.67%, commented -2.53% and
+   -2.77%. Kept.
+
+The head bench in the sign-off run reads -1.39%, -2.68% and -2.77% for the
+kit's, the body's and the commented heads (trimmed at range 0 code 59). The
+higher thresholds give cmp_low's first stage more room above D1, and cost
+the charge source headroom at 1.62 V (note 40).

@@ -15,20 +15,7 @@ import pairing_run  # noqa: E402
 TEN = {"tt_high", "tt_low", "ss_high", "ss_low", "ff_high", "ff_low",
        "sf_high", "sf_low", "fs_high", "fs_low"}
 
-TRIMMED_OUT = """probe0_mhz = 4.61220
-probe1_mhz = 3.80017
-coarse = 1
-code = 12
-freq_mhz = 3.99811
-freq_error_pct = -0.0473
-half_step_pct = 0.1612
-drift_pct = -0.4120
-drift_pct = -0.2051
-drift_pct = 0.3377
-drift_pct = -1.2102
-supply_dev_pct = -0.3140
-supply_dev_pct = 0.1875
-"""
+TRIMMED_OUT = (ROOT / "tests" / "cases" / "trimmed" / "bench_output.txt").read_text()
 
 
 def pairings_of(found, bench):

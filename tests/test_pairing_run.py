@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
 import pairing_run  # noqa: E402
 
 
@@ -112,31 +113,18 @@ def test_included_files_are_made_absolute(tmp_path):
                                                               Path("/abs/x.inc")]
 
 
-TRIMMED_OUT = """probe0_mhz = 4.61220
-probe1_mhz = 3.80017
-coarse = 1
-code = 12
-freq_mhz = 3.99811
-freq_error_pct = -0.0473
-half_step_pct = 0.1612
-drift_pct = -0.4120
-drift_pct = -0.2051
-drift_pct = 0.3377
-drift_pct = 0.6102
-supply_dev_pct = -0.3140
-supply_dev_pct = 0.1875
-"""
+TRIMMED_OUT = (ROOT / "tests" / "cases" / "trimmed" / "bench_output.txt").read_text()
 
 
 def test_trimmed_figures_by_temperature_and_supply():
     found = pairing_run.trimmed_figures(pairing_run.figures(TRIMMED_OUT))
     assert (found["coarse"], found["code"]) == (1, 12)
     assert found["half_step_pct"] == 0.1612
-    assert found["drift_pct"] == {-40: -0.4120, 0: -0.2051, 85: 0.3377, 125: 0.6102}
+    assert found["drift_pct"] == {-40: -0.4120, 0: -0.2051, 85: 0.3377, 125: -1.2102}
     assert found["supply_dev_pct"] == {1.62: -0.3140, 1.98: 0.1875}
 
 
-@pytest.mark.parametrize("cut", ["drift_pct = 0.6102\n", "half_step_pct = 0.1612\n",
+@pytest.mark.parametrize("cut", ["drift_pct = -1.2102\n", "half_step_pct = 0.1612\n",
                                  "supply_dev_pct = 0.1875\n"])
 def test_trimmed_figures_missing_one_fails(cut):
     with pytest.raises(pairing_run.PairingError, match="expected"):
@@ -170,3 +158,18 @@ def test_extraction_older_than_its_layout_fails(tmp_path):
     os.utime(extracted, (3000, 3000))
     assert "extracted core" in pairing_run.cell_text(["core"], "cells/{cell}.spice",
                                                      {"core": "build/gds/core.gds"}, root=tmp_path)
+
+
+def test_command_inputs_need_both_places():
+    with pytest.raises(pairing_run.PairingError):
+        pairing_run.command_inputs("delay", None, "/tmp")
+    with pytest.raises(pairing_run.PairingError):
+        pairing_run.command_inputs("delay", "cells.spice", "")
+
+
+def test_command_inputs_read_the_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt core a b\n.ends core\n")
+    netlist, folder = pairing_run.command_inputs("pairing", tmp_path / "cells.spice", tmp_path / "run")
+    assert netlist.startswith(".subckt core") and folder == (tmp_path / "run").resolve()
+    with pytest.raises(OSError):
+        pairing_run.command_inputs("pairing", tmp_path / "missing.spice", tmp_path)

@@ -15,6 +15,7 @@ import numpy as np
 
 import measure
 import pairing_run
+from pairing import label, spoken
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,15 +44,6 @@ JUDGED = {
 
 class BenchError(Exception):
     pass
-
-
-def label(pairing):
-    return "_".join(pairing)
-
-
-def spoken(pairing):
-    process, passives = pairing
-    return f"{process} with passives {passives}"
 
 
 def spoken_condition(condition):
@@ -214,17 +206,11 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    if not options.netlist or not options.folder:
-        print("delay: SIGNOFF_NETLIST and SIGNOFF_DIR are not set; run the bench with "
-              "signoff sim signoff/weyro.toml delay, or give --netlist and --folder",
-              file=sys.stderr)
-        return 1
     try:
-        netlist = Path(options.netlist).read_text()
-    except OSError as problem:
+        netlist, folder = pairing_run.command_inputs("delay", options.netlist, options.folder)
+    except (pairing_run.PairingError, OSError) as problem:
         print(f"delay: {problem}", file=sys.stderr)
         return 1
-    folder = Path(options.folder).resolve()
 
     seeds = options.seeds or [None]
     runs = [(seed, pairing, condition) for seed in seeds for pairing in options.pairings

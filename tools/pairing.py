@@ -116,17 +116,11 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    if not options.netlist or not options.folder:
-        print("pairing: SIGNOFF_NETLIST and SIGNOFF_DIR are not set; run the bench with "
-              "signoff sim signoff/weyro.toml pairing, or give --netlist and --folder",
-              file=sys.stderr)
-        return 1
     try:
-        netlist = Path(options.netlist).read_text()
-    except OSError as problem:
+        netlist, folder = pairing_run.command_inputs("pairing", options.netlist, options.folder)
+    except (pairing_run.PairingError, OSError) as problem:
         print(f"pairing: {problem}", file=sys.stderr)
         return 1
-    folder = Path(options.folder).resolve()
 
     # longer decks first, so that the last wave is short
     runs = [(deck, pairing) for deck in FIGURES for pairing in PAIRINGS]

@@ -182,6 +182,15 @@ def kit_root():
     return pdk_root
 
 
+def command_inputs(bench, netlist, folder):
+    """The cells' text and the run folder of a command bench, from its
+    options or from signoff's $SIGNOFF_NETLIST and $SIGNOFF_DIR."""
+    if not netlist or not folder:
+        raise PairingError(f"SIGNOFF_NETLIST and SIGNOFF_DIR are not set; run the bench with "
+                           f"signoff sim signoff/weyro.toml {bench}, or give --netlist and --folder")
+    return Path(netlist).read_text(), Path(folder).resolve()
+
+
 def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
         netlist=None, folder=None, seed=None):
     """Run deck at one pairing and return its figures. netlist, the text of
