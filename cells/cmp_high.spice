@@ -53,8 +53,12 @@ xld2    D2    D1   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=12   l=6   ad=3.48  as
 * xcl2, with 1 V across it, more current than the diode xcl1 at ff and 125 C.
 * xcg sets about 0.4 uA at the trip, so the clamp level above the trip, which
 * grows with kT/q, adds little delay when hot.
-xcl1    CG    CG   D1   D1  sky130_fd_pr__pfet_01v8_lvt w=20   l=1.25 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xcl2    TAIL  CG   D2   D1  sky130_fd_pr__pfet_01v8_lvt w=20   l=1.25 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* W = 5: at W = 20 the lvt pair leaked hot, the diode xcl1 sat at 57 mV and
+* left its triode edge, and xcl2 took more than its share from D2 at the
+* trip (offset -1.98 mV at fs and 125 C). The narrow pair runs its diode
+* saturated and puts less charge on D2.
+xcl1    CG    CG   D1   D1  sky130_fd_pr__pfet_01v8_lvt w=5    l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcl2    TAIL  CG   D2   D1  sky130_fd_pr__pfet_01v8_lvt w=5    l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcg     CG    G1   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------------------

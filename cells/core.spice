@@ -9,11 +9,11 @@
 * the sides must match N_PLATES, PLATE, UNIT and N_COARSE in layout/core.py.
 .subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
 
-* timing capacitor, 4 plates of 11.80 um (about 0.29 pF each at typical)
-xct_1    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.80 l=11.80
-xct_2    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.80 l=11.80
-xct_3    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.80 l=11.80
-xct_4    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.80 l=11.80
+* timing capacitor, 4 plates of 11.40 um (about 0.27 pF each at typical)
+xct_1    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
+xct_2    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
+xct_3    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
+xct_4    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
 
 * bit 0, 1 unit
 xcb0_1   RAMP B0  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40

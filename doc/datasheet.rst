@@ -29,7 +29,7 @@ comparators set and reset a NAND latch, and an inverter chain drives CLK.
 Each comparator takes its tail current from its own PTAT core, which holds
 its delay over temperature.
 
-The timing capacitor is a drawn MIM array (the core). It holds four 11.80 um
+The timing capacitor is a drawn MIM array (the core). It holds four 11.40 um
 timing plates, a 6-bit binary bank of 2.40 um units (13.0 fF at typical) and
 two coarse capacitors, BC0 and BC1, of 60 units each. Every bank bit and
 each coarse capacitor has an nfet_01v8 switch to VSS of 0.42 um a unit, whose
@@ -576,7 +576,7 @@ corner (0 us).
 ==========
 
 The core is drawn by ``layout/core.py`` (klayout.db) and measures 71.8 um by
-194.4 um. It holds four 11.80 um timing plates, two at each end, and the bank
+193.6 um. It holds four 11.40 um timing plates, two at each end, and the bank
 and coarse units of 2.40 um in a grid of 12 columns and 25 rows shielded by
 VSS on met3, with 116 dummy units on VSS. Every top plate joins RAMP on met4,
 and each bit's bottom plates join on met3 to a port at the array's edge. Bits

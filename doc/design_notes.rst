@@ -577,3 +577,52 @@ The head bench in the sign-off run reads -1.39%, -2.68% and -2.77% for the
 kit's, the body's and the commented heads (trimmed at range 0 code 59). The
 higher thresholds give cmp_low's first stage more room above D1, and cost
 the charge source headroom at 1.62 V (note 40).
+
+42. cmp_high's offset at fs and 125 C
+=====================================
+
+The first crossing run at the ten pairings (cmp_delay at -40, 27 and 125 C)
+read cmp_high's static offset at -1.98 mV at fs with passives high and 125 C
+and -1.30 mV with passives low, against -0.06 mV at 27 C, while its own row
+of 1 mV, judged at the three locked corners, read at most -0.67 mV. A probe
+of the slow-ramp deck at the trip showed D2 8 to 11 mV below D1 at both
+temperatures, so the gain stage was not the cause, and the clamp's diode
+xcl1 at only 57 mV from D1 to CG at 125 C. The lvt clamp pair, 20/1.25,
+leaks when hot: xcl1 then sits at the triode edge of a diode while xcl2 has
+about 0.9 V across it, so xcl2 takes more than xcl1's current from D2 at
+the trip. With xcg's gate on VSS, so that the pair only leaks, the offset
+read -2.81 mV; at a length of 2.5 um it read +0.18 mV, but cmp_high's delay
+grew by 2.8 ns and rose 2.9 ns from -40 to 125 C. At 5/1.25 and 8/1.25 the
+offset read -0.44 to +0.81 mV at fs and sf with passives high (three
+temperatures), fs with passives low, ff with passives low at 125 C, tt and
+ss with passives high at -40 C, and the delay sum fell by about 1.4 ns,
+because the narrow pair puts less charge on D2 (cmp_delay, schematic cells,
+tools/pairing_run.py). The pair is now 5/1.25. The delay bench then read
++2.17 ns over temperature and +1.07 ns at 1.62 V (``signoff sim`` of the
+delay bench, every cell from its schematic), from +2.70 and +1.14 ns, and
+the delay rows stay missed.
+
+43. Range margin at the pairings after the new legs
+===================================================
+
+The first crossing run after notes 41 and 42 read range 2 code 63 at ss
+with passives low only 4.20% below 4.000 MHz, against 6.80% before note 41,
+with range 0 code 0 at ff with passives high 6.52% above. The 30-sample
+spread at tt (range bench with the extracted core, seeds 1 to 30 through
+tools/pairing_run.py) read 1.22% at code 0 and 1.30% at code 63, so three
+sigmas left 0.29% at code 63 against the pairing goal's 2%, and the sum of
+the two worst margins, 10.7%, fell short of the 11.6% that both goals need.
+The kit's resistor corners move res_high_po by -14.8% and +13.8%, its heads
+by 12.5% and res_generic_po by -12.7% and +15.4%. RH - RL, mostly high_po
+less mostly generic, then spreads wider than either material. From the
+corner parameters it moves by -16.8% and +11.5% with the new legs, against
+-15.5% and +11.5% with the old, which accounts for about 1.5% of the 3.0%
+lost. The rest was not broken down. Lowering VL/VH again would cost the
+head-variant drift rows (note 41, leg 2), so the span was widened instead.
+The four timing plates went from 11.80 to 11.40 um, about 75 fF less fixed
+capacitance, which raised the sum of the worst margins to 13.0%. The ramp's
+charge and sink units went from 10/10 to 9.55/10, which moves every code
+down by about 4.5% and centres the two margins, 6.18% at ff with passives
+high and 6.50% at ss with passives low (range bench at the ten pairings,
+extracted core, tools/pairing_run.py). The core's sign-off passes with the
+smaller plates.

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 N_PLATES = 4
-PLATE    = 11.80          # um, side of each timing plate, w = l in core.spice
+PLATE    = 11.40          # um, side of each timing plate, w = l in core.spice
 N_COARSE = 60             # units of each of the two coarse capacitors
 
 # ---------------------------------------------------------------------------

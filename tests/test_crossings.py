@@ -35,7 +35,7 @@ def test_default_run_list():
     found = crossings.runs()
     count = Counter(run.bench for run in found)
     assert count["trimmed"] == 10 and count["range"] == 10 and count["overlap"] == 10
-    assert count["trimmed_mismatch"] == 24
+    assert count["trimmed_mismatch"] == 40
     assert count["heads"] == 3
     # 6 crossings and 30 pairings less the two crossings at 27 C and 1.8 V
     assert count["cmp_delay"] == 34
@@ -61,7 +61,7 @@ def test_cmp_delay_at_each_pairing_and_three_temperatures():
 def test_mismatch_seeds_at_the_three_default_pairings():
     found = crossings.runs(["trimmed_mismatch"])
     assert [(crossings.pairing_label(run.process, run.passives), run.seed) for run in found] == \
-        [(pairing, seed) for pairing in ("tt_nom", "fs_high", "sf_low") for seed in range(1, 9)]
+        [(pairing, seed) for pairing in ("tt_nom", "fs_high", "sf_low", "sf_high", "ss_high") for seed in range(1, 9)]
     assert {(run.temp, run.vdd) for run in found} == {(27, 1.8)}
 
 
@@ -79,7 +79,7 @@ def test_nominal_runs_carry_no_seed():
 def test_loop_delay_samples_at_the_chosen_pairing():
     found = crossings.runs(["delay_mismatch"])
     assert [run.seed for run in found] == list(range(1, 9))
-    assert {(run.process, run.passives) for run in found} == {("fs", "high")}
+    assert {(run.process, run.passives) for run in found} == {("sf", "high")}
     found = crossings.runs(["delay_mismatch"], samples=3, loop_pairing="sf_low")
     assert [(run.process, run.passives, run.seed) for run in found] == [("sf", "low", seed) for seed in (1, 2, 3)]
 
@@ -138,7 +138,7 @@ def test_goal_lines_fail_on_a_line_without_drift():
 def test_heads_run_three_variants_at_the_chosen_pairing():
     found = crossings.runs(["heads"])
     assert [run.variant for run in found] == ["kit", "body", "commented"]
-    assert {(run.process, run.passives) for run in found} == {("fs", "high")}
+    assert {(run.process, run.passives) for run in found} == {("sf", "high")}
     found = crossings.runs(["heads"], heads_pairing="tt_nom")
     assert {(run.process, run.passives) for run in found} == {("tt", "nom")}
 
@@ -147,7 +147,7 @@ def test_longest_runs_start_first():
     found = crossings.runs()
     lengths = [crossings.LENGTH[run.bench] for run in found]
     assert lengths == sorted(lengths, reverse=True)
-    assert {run.bench for run in found[:37]} == {"trimmed", "trimmed_mismatch", "heads"}
+    assert {run.bench for run in found[:53]} == {"trimmed", "trimmed_mismatch", "heads"}
     assert found[-1].bench == "loop"
 
 
@@ -187,8 +187,8 @@ def test_run_names_and_folders_differ_by_seed_and_variant():
 
 def test_options_default_and_mismatch_alone():
     options = crossings.arguments([])
-    assert options.samples == 8 and options.mismatch == ["tt_nom", "fs_high", "sf_low"]
-    assert options.heads == "fs_high" and options.crossings is None
+    assert options.samples == 8 and options.mismatch == ["tt_nom", "fs_high", "sf_low", "sf_high", "ss_high"]
+    assert options.heads == "sf_high" and options.crossings is None
     options = crossings.arguments(["--only", "trimmed_mismatch", "--crossings"])
     assert options.only == ["trimmed_mismatch"] and options.crossings == []
 

@@ -41,10 +41,12 @@ HEADS    = "heads"
 LOOP     = "delay_mismatch"
 BENCHES  = (TRIMMED, MISMATCH, HEADS, LOOP, *PAIRING_BENCHES, *BLOCK_BENCHES)
 
-MISMATCH_PAIRINGS = ("tt_nom", "fs_high", "sf_low")
+# tt, the pairings that the review named for drift (fs_high) and supply (sf_low),
+# and the worst drift (sf_high) and supply (ss_high) of the ten pairings
+MISMATCH_PAIRINGS = ("tt_nom", "fs_high", "sf_low", "sf_high", "ss_high")
 SAMPLES           = 8
-HEADS_PAIRING     = "fs_high"
-LOOP_PAIRING      = "fs_high"
+HEADS_PAIRING     = "sf_high"
+LOOP_PAIRING      = "sf_high"
 
 # own goals and rows that the trimmed runs are held to
 DRIFT_GOAL   = 2.25

@@ -14,7 +14,7 @@ legs, whose resistor mix cancels their first-order temperature coefficient.
 Two continuous-time comparators, biased from their own PTAT cores so that
 their delay holds over temperature, set and reset a NAND latch, and an
 inverter chain drives CLK. The timing capacitor is a drawn MIM array: four
-11.80 um plates, a 6-bit binary bank of 2.40 um units and two coarse
+11.40 um plates, a 6-bit binary bank of 2.40 um units and two coarse
 capacitors of 60 bank units each. COARSE[1:0] (pins COARSE0 and COARSE1) is a
 thermometer code that selects one of three overlapping trim ranges: 00 is
 range 0 (fastest), 01 range 1 and 11 range 2 (slowest). TRIM[5:0] selects the
@@ -89,8 +89,8 @@ LVS and is monotonic in capacitance over the three ranges at the three
 corners (`signoff run signoff/core.toml`). The four planted faults (two in
 circuits, one in the layout, one in the logic) are each caught by their rows.
 Rows that are not met are listed with their reasons in `signoff/pending`,
-which CI prints. The runs at the corner crossings and the trimmed bench at the
-six pairings are recorded in `doc/crossings.rst`.
+which CI prints. The runs at the corner crossings, the ten pairings and the
+mismatch samples are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -121,9 +121,14 @@ plots from the last `signoff run signoff/weyro.toml`.
 delays and offsets and the bias operating point at the three corners, the bias
 at tt and 1.62 V, dV at the six pairings of process and passives, and the trim
 search over a spread of dies in Icarus. `make crossings` runs the block
-benches at the corner crossings, and the range, overlap and trimmed benches at
-the six pairings of process and passives. `make layout` draws the core into
-`build/gds/core.gds` and `make layout-picture` redraws `doc/core_layout.png`.
+benches at the corner crossings, the range, overlap, trimmed and cmp_delay
+benches at the ten pairings of tt, ss, ff, sf and fs with passives high and
+low, the trimmed bench with eight mismatch samples at five pairings, the
+three head models at sf with passives high and the loop delay with eight
+mismatch samples there (about 45 minutes on 7 cores, `CROSSINGS_JOBS`).
+`make heads` runs the head-model bench of the sign-off run on its own.
+`make layout` draws the core into `build/gds/core.gds` and `make
+layout-picture` redraws `doc/core_layout.png`.
 
 ## Layout of the repository
 
