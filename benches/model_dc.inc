@@ -50,10 +50,11 @@ foreach node vl vh b0 b1 b2 b3 b4 b5 bc0 bc1
 end
 
 * ramp cell current against RAMP, charging then discharging
-dc vramp 0.2 1.0 0.005
+* The sweep runs to 1.3 V, past VH, which reaches 1.09 V at fs and 125 C.
+dc vramp 0.2 1.3 0.005
 wrdata charge.txt i(vramp)
 
 alter vsteer dc = $supply
-dc vramp 0.2 1.0 0.005
+dc vramp 0.2 1.3 0.005
 wrdata discharge.txt i(vramp)
 .endc

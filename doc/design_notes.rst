@@ -626,3 +626,28 @@ down by about 4.5% and centres the two margins, 6.18% at ff with passives
 high and 6.50% at ss with passives low (range bench at the ten pairings,
 extracted core, tools/pairing_run.py). The core's sign-off passes with the
 smaller plates.
+
+44. Jitter estimate after the flat delay
+========================================
+
+The jitter bench of the sign-off run read 304 ps at tt, 334 ps at ss_cold
+and 298 ps at ff_hot (range 2 code 63), against 257 to 280 ps before the
+work of notes 38 to 43. The comparators' part rose from 188 to 237 ps at
+tt, because the short gain units of cmp_low and cmp_high (note 39) have less
+gain and more noise at the trip, and the thresholds' part from 97 to 108 ps
+with the higher leg resistance of note 41. The stretch row of 100 ps stays
+missed. Its halving still needs about four times the comparators' current
+(note 27), which the supply row does not allow.
+
+45. Model bench after the higher thresholds
+===========================================
+
+The first clean-clone CI run after note 43 stopped the model bench at tt and
+ff_hot with "the ramp current sweep must rise and span VL to VH". The DC
+sweep of the ramp cell's current ended at 1.0 V, below VH, which note 41
+raised to about 1.04 V (1.09 V at fs and 125 C). The sweep now runs to 1.3 V,
+and the model bench reads 0.54% and 0.62% as the largest step and -0.10% and
+-0.11% as the worst agreement at tt and ss_cold (``signoff sim`` of the model
+bench). The same run found that the planted ramp fault no longer applied,
+because note 43 changed the lines around it, and the patch was rebuilt on the
+new ramp cell with the same slip.
