@@ -127,24 +127,24 @@ several values at a corner, the worst is given.
 ================================= ============== ========= ========= ========= =========
 Row                               Limit          tt        ss_cold   ff_hot    State
 ================================= ============== ========= ========= ========= =========
-Trimmed frequency error           within 0.5%    +0.01%    -0.17%    +0.11%    met
-Range 0 code 0 above 4 MHz        at least 2%    31.0%     12.1%     60.9%     met
-Range 2 code 63 below 4 MHz       at least 2%    32.3%     45.5%     11.3%     met
-Drift, -40 to 125 C               within 3%      -1.20%    -1.12%    -1.01%    met
-Supply, 1.62 and 1.98 V           within 1%      -0.45%    -0.67%    -0.29%    met
+Trimmed frequency error           within 0.5%    -0.01%    +0.19%    +0.01%    met
+Range 0 code 0 above 4 MHz        at least 2%    30.8%     13.1%     61.7%     met
+Range 2 code 63 below 4 MHz       at least 2%    33.9%     46.3%     12.4%     met
+Drift, -40 to 125 C               within 3%      -1.26%    -1.19%    -1.11%    met
+Supply, 1.62 and 1.98 V           within 1%      -0.40%    -0.74%    +0.15%    met
 Monotonic (model)                 1              1         1         1         met
-Largest step (model)              at most 0.8%   0.52%     0.59%     0.45%     met
-Supply current                    at most 90 uA  83.1 uA                       met
+Largest step (model)              at most 0.8%   0.54%     0.62%     0.47%     met
+Supply current                    at most 90 uA  76.5 uA                       met
 OTA loop phase margin             at least 55    68.2 deg  72.5 deg  65.7 deg  met
-Frequency at range 0 code 32      3.4 to 4.6 MHz 4.495 MHz                     met
+Frequency at range 0 code 32      3.4 to 4.6 MHz 4.458 MHz                     met
 Trim search finishes (co-sim.)    1              1         1         1         met
-Error at the searched code        within 12.5%   -0.16%    +2.52%    +2.33%    met
-Start-up settling                 at most 20 us  4.5 us    8.5 us    2.8 us    met
-Model agreement                   within 0.5%    -0.16%    -0.16%    -0.08%    met
-Range 0 code 0, 8 samples         at least 2%    29.9%                         met
-Range 2 code 63, 8 samples        at least 2%    31.0%                         met
-Drift (stretch)                   within 1%      -1.20%    -1.12%    -1.01%    missed
-Period jitter (stretch, estimate) at most 100 ps 257 ps    280 ps    259 ps    missed
+Error at the searched code        within 12.5%   +4.05%    +2.64%    +1.35%    met
+Start-up settling                 at most 20 us  4.4 us    8.7 us    3.0 us    met
+Model agreement                   within 0.5%    -0.10%    -0.11%    -0.11%    met
+Range 0 code 0, 8 samples         at least 2%    29.5%                         met
+Range 2 code 63, 8 samples        at least 2%    32.9%                         met
+Drift (stretch)                   within 1%      -1.26%    -1.19%    -1.11%    missed
+Period jitter (stretch, estimate) at most 100 ps 304 ps    334 ps    298 ps    missed
 ================================= ============== ========= ========= ========= =========
 
 The supply current and the frequency at range 0 code 32 are specified at tt
@@ -155,8 +155,7 @@ from the later of the supply reaching its final value and the first of the
 settled periods, for a 10 ns and a 100 us supply ramp (the worse is given).
 The mismatch rows draw 8 fixed-seed samples at tt, and the worst sample is
 given. Both stretch rows are missed at every corner. The drift stretch row
-is missed at 125 C only (section 6.1), and the jitter estimate is discussed
-in section 8.
+is discussed in section 6.1 and the jitter estimate in section 8.
 
 The logic rows are judged once, without an analog corner.
 
@@ -178,16 +177,20 @@ The design's own rows hold the margins that the rows above rest on.
 ================================== ============== ========= ========= ========= =========
 Own row                            Limit          tt        ss_cold   ff_hot    State
 ================================== ============== ========= ========= ========= =========
-Half the bracketing gap            at most 0.5%   0.18%     0.26%     0.14%     met
-Overlap of adjacent ranges         at least 0     1.04%     1.11%     0.97%     met
-VL at the trip, against static     within 1 mV    -0.16 mV  -0.06 mV  -0.41 mV  met
-VH at the trip, against static     within 1 mV    +0.25 mV  +0.17 mV  +0.38 mV  met
+Half the bracketing gap            at most 0.5%   0.20%     0.28%     0.15%     met
+Overlap of adjacent ranges         at least 0     1.08%     1.14%     0.99%     met
+VL at the trip, against static     within 1 mV    -0.16 mV  -0.07 mV  -0.42 mV  met
+VH at the trip, against static     within 1 mV    +0.25 mV  -0.09 mV  +0.37 mV  met
 OTA output margin, 1.62/1.98 V     at least 0.1 V 0.25 V    0.33 V    0.16 V    met
 Loop DC gain, 1.62/1.98 V          at least 40 dB 43.1 dB   45.0 dB   37.6 dB   missed
-cmp_high offset, -40 to 125 C      within 1 mV    +0.04 mV  +0.04 mV  -0.42 mV  met
+cmp_high offset, -40 to 125 C      within 1 mV    +0.38 mV  +0.36 mV  +0.26 mV  met
+Drift, kit's heads                 within 3%      -1.26%                        met
+Drift, heads at body's coefficient within 3%      -2.54%                        met
+Drift, commented head coefficient  within 3%      -2.64%                        met
 ================================== ============== ========= ========= ========= =========
 
-The loop DC gain row is marked out of reach after three recorded attempts
+The three drift rows of the heads bench run at tt only (section 6.4). The
+loop DC gain row is marked out of reach after three recorded attempts
 (design notes, section 13) and stays printed as missed. IB cancels in the
 frequency, and the phase margin and every frequency row are met at ff_hot.
 
@@ -199,23 +202,23 @@ of ``signoff run``). Its figures at each pairing are in section 5.2.
 ================================== ============== ========= ======================== =========
 Own row                            Limit          Figure    Worst pairing            State
 ================================== ============== ========= ======================== =========
-Range 0 code 0 above 4 MHz         at least 2%    6.96%     ff, passives high        met
-Range 2 code 63 below 4 MHz        at least 2%    6.80%     ss, passives low         met
-Overlap of adjacent ranges         at least 0     0.96%     tt, passives low, 1 to 2 met
+Range 0 code 0 above 4 MHz         at least 2%    6.18%     ff, passives high        met
+Range 2 code 63 below 4 MHz        at least 2%    6.50%     ss, passives low         met
+Overlap of adjacent ranges         at least 0     0.99%     worst pairing and pair   met
 ================================== ============== ========= ======================== =========
 
-Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.24%
-and range 2 code 63 by 1.20% (sigma over mean, range bench). The goals charge
+Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.38%
+and range 2 code 63 by 1.45% (sigma over mean, range bench). The goals charge
 three of these sigmas against the worst margins. The following table gives
 the result.
 
 =============================================== ============ ========= =========
 Goal                                            Limit        Figure    State
 =============================================== ============ ========= =========
-Range 0 code 0, worst locked corner, less 3σ    at least 2%  8.40%     met
-Range 2 code 63, worst locked corner, less 3σ   at least 2%  7.72%     met
-Range 0 code 0, worst pairing, less 3σ          at least 2%  3.25%     met
-Range 2 code 63, worst pairing, less 3σ         at least 2%  3.19%     met
+Range 0 code 0, worst locked corner, less 3σ    at least 2%  8.94%     met
+Range 2 code 63, worst locked corner, less 3σ   at least 2%  8.08%     met
+Range 0 code 0, worst pairing, less 3σ          at least 2%  2.04%     met
+Range 2 code 63, worst pairing, less 3σ         at least 2%  2.15%     met
 =============================================== ============ ========= =========
 
 5. Trim
@@ -239,22 +242,23 @@ ranges at the three corners.
    circles from the transistors with the extracted core (model bench of
    ``signoff run``).
 
-The overlap at the locked corners, at 27 C and 1.8 V, is given below as code
-0 of each range against code 63 (the search's probe code) of the range below
-(extracted core, overlap bench).
+The overlap at the locked corners, at 27 C and 1.8 V, is given below as the
+worse of code 0 of each range against code 63 (the search's probe code) of
+the range below (extracted core, overlap bench). Both pairs at each pairing
+are in section 5.2.
 
 =========== ==================== ==================== ==========
 Corner      Overlap 0 to 1       Overlap 1 to 2       Worst
 =========== ==================== ==================== ==========
-tt          1.14%                1.04%                1.04%
-ss_cold     1.26%                1.11%                1.11%
-ff_hot      1.02%                0.97%                0.97%
+tt          see 5.2              see 5.2              1.08%
+ss_cold     see 5.2              see 5.2              1.14%
+ff_hot      see 5.2              see 5.2              0.99%
 =========== ==================== ==================== ==========
 
-The largest step between neighbouring codes of any range is 0.59% (model,
-ss_cold). A die therefore lies at most 0.29% from 4.000 MHz at its nearer
+The largest step between neighbouring codes of any range is 0.62% (model,
+ss_cold). A die therefore lies at most 0.31% from 4.000 MHz at its nearer
 code, before the count's own resolution of 0.05%. The trimmed bench reads half the
-bracketing gap as at most 0.26% on the transistors (ss_cold).
+bracketing gap as at most 0.28% on the transistors (ss_cold).
 
 5.2 Range at the six pairings
 -----------------------------
@@ -268,12 +272,12 @@ high and ff with passives low.
 ============ ================ ================= ================ ================
 Pairing      Range 0 code 0   Range 2 code 63   Overlap 0 to 1   Overlap 1 to 2
 ============ ================ ================= ================ ================
-tt, high     4.386 MHz, 9.66% 2.128 MHz, 46.8%  1.26%            1.11%
-tt, low      6.590 MHz, 64.8% 3.641 MHz, 8.98%  1.02%            0.96%
-ss, high     4.484 MHz, 12.1% 2.181 MHz, 45.5%  1.26%            1.11%
-ss, low      6.725 MHz, 68.1% 3.728 MHz, 6.80%  1.01%            0.97%
-ff, high     4.278 MHz, 6.96% 2.072 MHz, 48.2%  1.27%            1.11%
-ff, low      6.434 MHz, 60.8% 3.547 MHz, 11.3%  1.02%            0.97%
+tt, high     4.387 MHz, 9.7%  2.079 MHz, 48.0%  1.31%            1.14%
+tt, low      6.673 MHz, 66.8% 3.621 MHz, 9.5%   1.05%            0.99%
+ss, high     4.524 MHz, 13.1% 2.150 MHz, 46.3%  1.30%            1.14%
+ss, low      6.871 MHz, 71.8% 3.740 MHz, 6.5%   1.05%            0.99%
+ff, high     4.247 MHz, 6.2%  2.010 MHz, 49.7%  1.31%            1.14%
+ff, low      6.468 MHz, 61.7% 3.502 MHz, 12.4%  1.05%            0.99%
 ============ ================ ================= ================ ================
 
 The reach from range 0 code 0 to range 2 code 63 is 1 + N·s, where N = 183
@@ -284,18 +288,20 @@ gives the reach and the mean step s derived from the pairing figures above.
 ============ ======================== ========== ==========
 Pairing      Period, code 0 to 63     Reach      s
 ============ ======================== ========== ==========
-tt, high     228.0 to 470.0 ns        2.062      0.580%
-tt, low      151.7 to 274.7 ns        1.810      0.443%
-ss, high     223.0 to 458.5 ns        2.056      0.577%
-ss, low      148.7 to 268.2 ns        1.804      0.439%
-ff, high     233.7 to 482.6 ns        2.065      0.582%
-ff, low      155.4 to 282.0 ns        1.814      0.445%
+tt, high     227.9 to 480.9 ns        2.110      0.606%
+tt, low      149.9 to 276.2 ns        1.843      0.461%
+ss, high     221.0 to 465.2 ns        2.105      0.604%
+ss, low      145.5 to 267.4 ns        1.837      0.458%
+ff, high     235.4 to 497.4 ns        2.113      0.608%
+ff, low      154.6 to 285.5 ns        1.847      0.463%
 ============ ======================== ========== ==========
 
 The fastest code 0 is slowest at ff with passives high, where it still lies
-6.96% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
-low, where it lies 6.80% below. With three sigmas of mismatch charged, 3.25%
-and 3.19% remain (section 4.2).
+6.18% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
+low, where it lies 6.50% below. With three sigmas of mismatch charged, 2.04%
+and 2.15% remain (section 4.2). The sf and fs pairings lie inside these six
+(corner crossings document). The plates of 11.40 um and the ramp units of
+9.55/10 set this balance (design notes, section 43).
 
 5.3 Trim search
 ---------------
@@ -378,8 +384,8 @@ constrained at 100 ns and REF_CLK at 1000 ns.
 ---------
 
 Figure 2 shows the trimmed frequency over temperature and supply at the three
-corners. The trimmed bench kept range 0 code 60 at tt, range 0 code 21 at
-ss_cold and range 2 code 16 at ff_hot.
+corners. The trimmed bench kept range 0 code 57 at tt, range 0 code 21 at
+ss_cold and range 2 code 13 at ff_hot.
 
 .. figure:: drift_supply.png
 
@@ -391,35 +397,37 @@ The drift against 27 C is given below (extracted core, trimmed bench).
 =========== ========= ========= ========= =========
 Corner      -40 C     0 C       85 C      125 C
 =========== ========= ========= ========= =========
-tt          -0.22%    +0.01%    -0.48%    -1.20%
-ss_cold     -0.30%    -0.03%    -0.43%    -1.12%
-ff_hot      -0.41%    -0.07%    -0.32%    -1.01%
+tt          -0.70%    -0.13%    -0.44%    -1.26%
+ss_cold     -0.78%    -0.16%    -0.37%    -1.19%
+ff_hot      -1.11%    -0.27%    -0.16%    -0.74%
 =========== ========= ========= ========= =========
 
-The binding row of 3% holds with a margin of 1.8%. The stretch row of 1% is
-missed at 125 C at all three corners, by up to 0.20%. The trimmed bench at
-the six pairings (crossing runs, ``make crossings``) reads -0.72% to -1.20% at
-125 C, and misses the stretch row at four of them. The rebuilt clamp of
-cmp_high, which holds the supply row at ss with passives low, lets the loop
-delay grow more from 27 to 125 C (design notes, section 34).
+The binding row of 3% holds with a margin of 1.7%. The stretch row of 1% is
+missed at all three corners, by up to 0.26%. At the ten pairings of tt, ss,
+ff, sf and fs with passives high and low the trimmed die drifts by at most
+-1.25% (sf with passives high, 125 C), and 40 mismatch samples at five
+pairings by at most -1.46% (``make crossings``, extracted core, recorded in
+the corner crossings document). The drift rests on the loop delay, which
+still rises hot (section 6.5), and on the two legs' bodies, with only 11% of
+RH in heads (section 6.4).
 
 6.2 Supply
 ----------
 
-At 27 C the trimmed frequency moves by -0.45% and +0.31% at tt, -0.67% and
-+0.42% at ss_cold, and -0.29% and +0.20% at ff_hot, at 1.62 and 1.98 V
-against 1.8 V (extracted core, trimmed bench). The crossing runs read at
-most -0.80% at the six pairings, at ss with passives low and 1.62 V. That
-pairing raises IB and every mirror current by about 15%, which cost the slow
-devices their headroom until cmp_high's clamp and the charge steering
-switches were rebuilt (design notes, section 34).
+At 27 C the trimmed frequency moves by -0.40% and +0.33% at tt, -0.74% and
++0.50% at ss_cold, and -0.06% and +0.15% at ff_hot, at 1.62 and 1.98 V
+against 1.8 V (extracted core, trimmed bench). The crossing runs read at most
+-0.73% at the ten pairings (ss with passives high) and -0.76% over the
+mismatch samples. At 1.62 V the charge source has less headroom at the top of
+the ramp, where VH now sits near 1.04 V, and the loop delay grows by up to
+1.07 ns (section 6.5).
 
 6.3 Supply current
 ------------------
 
-The macro draws 83.1 uA at tt, 1.8 V and 27 C at range 0 code 32 (extracted
+The macro draws 76.5 uA at tt, 1.8 V and 27 C at range 0 code 32 (extracted
 core, osc bench), against the 90 uA limit. The limit applies at typical only.
-Low passives raise every bias current, and the crossing runs read 102.0 uA at
+Low passives raise every bias current, and the crossing runs read 94.8 uA at
 ss with passives low at 27 C and 1.8 V.
 
 6.4 Head resistance
@@ -427,39 +435,61 @@ ss with passives low at 27 C and 1.8 V.
 
 A res_high_po resistor in the kit's ngspice models is a head resistor in
 series with a body resistor. The body has tc1 = +0.514e-3/K, tc2 = 1.22e-6/K²
-and tnom = 30 C, and the head has no temperature coefficient. The two
-threshold legs take their balance partly from head resistance, as the table
-below shows for tt with nominal passives and 5 uA through each leg (head
-what-if run, ``python3 tools/whatif_heads.py``, schematic legs).
+and tnom = 30 C, and the head has no temperature coefficient. The kit's model
+file also carries a head model that is commented out and marked as still to
+be verified, with tc1 = -4.3e-4/K and tc2 = 12e-6/K². The legs keep few
+heads, so that the drift holds whichever head model holds on silicon. The
+table below gives each leg at tt with nominal passives and 5 uA through it
+(heads bench of ``signoff run``, schematic legs).
 
 ======== ============== ======================
 Leg      Resistance     Share in heads
 ======== ============== ======================
-RH (VH)  158.40 kOhm    30.70%
-RL (VL)  78.12 kOhm     0.28%
+RH (VH)  191.94 kOhm    11.05%
+RL (VL)  111.64 kOhm    0.20%
 ======== ============== ======================
 
-The drift figures of section 6.1 therefore rest on the model's zero head
-coefficient. The kit's model file also carries a head model that is
-commented out and marked as still to be verified, with tc1 = -4.3e-4/K and
-tc2 = 12e-6/K². That model was not run.
-
-The what-if run simulates a copy of the trimmed bench at tt in which every
-res_high_po head carries the body's coefficient. The product netlist is not
-changed. The run was made on the same extracted core and cells as the
-sign-off run, and both netlists trimmed to range 0 code 60. The following
-table gives the drift against 27 C.
+The heads bench (``tools/heads.py``, ``make heads``) trims the die at tt
+three times, each in a copy of the netlist whose res_high_po heads follow
+one model: the kit's, the body's coefficient, and the kit's commented
+coefficient. The product netlist is not changed. The following table gives
+the drift against 27 C (extracted core).
 
 ======================================== ========= ========= ========= =========
-Netlist                                  -40 C     0 C       85 C      125 C
+Heads                                    -40 C     0 C       85 C      125 C
 ======================================== ========= ========= ========= =========
-Product (kit models)                     -0.22%    +0.01%    -0.48%    -1.21%
-Heads with the body's coefficient        +1.25%    +0.66%    -2.14%    -4.16%
+Kit (no coefficient)                     -0.70%    -0.13%    -0.44%    -1.26%   
+Body's coefficient                       -0.07%    +0.15%    -1.17%    -2.54%   
+Kit's commented coefficient              -2.57%    -0.62%    -0.68%    -2.64%   
 ======================================== ========= ========= ========= =========
 
-If the heads carried the body's coefficient on silicon, the drift would miss
-the binding 3% row at 125 C. The supply movement is unchanged by the heads
-(-0.45% and +0.30% at 1.62 and 1.98 V).
+Each model holds the binding 3% row, the worst at -2.64% with the commented heads at 125 C. At sf with
+passives high, the worst drift pairing, the three models read -1.25%, -2.56%
+and -2.70% (``make crossings``). The heads are no lever for the stretch
+row, which the body's and the commented models miss.
+
+6.5 Loop delay
+--------------
+
+The comparators and the latch take time to respond once the ramp crosses a
+threshold, so each period holds 2·(tdL + tdH) in which the ramp runs past VH
+and VL. The delay bench (``tools/delay.py``) measures that time in the whole
+circuit at the sf and fs pairings with passives high and low, at codes 0 and
+63 of the fastest and slowest ranges, which the locked corners never run
+with slow PMOS hot. The table gives its worst figures (extracted core, delay
+bench of ``signoff run``).
+
+========================================== ========== ================================== =========
+Figure                                     Limit (ns) Worst                              State
+========================================== ========== ================================== =========
+Movement from 27 C over -40 to 125 C       within 1   +2.18 ns, sf high, code 0, 125 C   missed
+Movement from 1.8 V at 1.62 and 1.98 V     within 0.5 +1.07 ns, sf low, code 63, 1.62 V  missed
+========================================== ========== ================================== =========
+
+The delay is 26 to 52 ns over these settings. It rose by 11.3 ns from 27 to
+125 C before the comparators were rebuilt, and both rows stay missed after
+three recorded attempts (design notes 38 to 40 and 42). Each nanosecond
+is about 0.4% of the period, so the drift and supply rows above carry it.
 
 7. Error-and-noise model
 ========================
@@ -545,12 +575,12 @@ gives the worse CLK edge at range 2 code 63, the worst code, with its parts
 ========= ============= ======= ========== =========== =======
 Corner    Period jitter Ramp    Thresholds Comparators PB
 ========= ============= ======= ========== =========== =======
-tt        257 ps        93 ps   97 ps      188 ps      111 ps
-ss_cold   280 ps        115 ps  102 ps     149 ps      181 ps
-ff_hot    259 ps        75 ps   85 ps      222 ps      71 ps
+tt        304 ps        97 ps   108 ps     237 ps      124 ps
+ss_cold   334 ps        119 ps  131 ps     215 ps      184 ps
+ff_hot    298 ps        78 ps   94 ps      260 ps      78 ps
 ========= ============= ======= ========== =========== =======
 
-At range 0 code 0 the estimate reads 131, 136 and 138 ps. The estimate
+At range 0 code 0 the estimate reads 149, 157 and 154 ps. The short gain stages of the flat loop delay raised the comparators' part from 188 ps at tt (design notes, section 44). The estimate
 misses the stretch row's 100 ps at every corner. Halving the comparators'
 part needs about four times their current, because it falls as the square
 root of their input pairs' gm at a fixed bandwidth. The 90 uA supply row does
@@ -561,8 +591,8 @@ not allow that (design notes, section 27).
 
 The oscillator starts from a supply ramp without any reset or initial
 condition. Figure 3 shows the frequency period by period at tt for both supply
-ramps. After the 10 ns ramp it settles within 1% of its final period 4.5 us
-after the supply at tt, 8.5 us at ss_cold and 2.8 us at ff_hot. After the
+ramps. After the 10 ns ramp it settles within 1% of its final period 4.4 us
+after the supply at tt, 8.7 us at ss_cold and 3.0 us at ff_hot. After the
 100 us ramp it is settled when the supply reaches its final value at every
 corner (0 us).
 
@@ -603,15 +633,18 @@ CI prints (``make pending``).
   nominal and high passives (crossing runs). The row is out of reach after
   three recorded attempts (design notes, section 13). The phase margin and
   every frequency row are met there.
-* The drift stretch row (1%) is missed at 125 C: -1.20% at tt, -1.12% at
-  ss_cold and -1.01% at ff_hot, and up to -1.20% at four of the six pairings
-  (section 6.1).
-* The period jitter estimate misses its stretch row, 257 to 280 ps against
+* The loop delay moves by up to +2.18 ns over temperature and +1.07 ns over
+  supply against the own rows of 1 and 0.5 ns, and by as much in each of
+  eight mismatch samples (section 6.5). Both rows are missed after three
+  recorded attempts.
+* The drift stretch row (1%) is missed by up to 0.26% at the three corners
+  and at six of the ten pairings (section 6.1).
+* The period jitter estimate misses its stretch row, 298 to 334 ps against
   100 ps (section 8).
 * Only the core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.
 
-The sign-off run given here ends SIGNOFF OPEN, with the loop DC gain row as
-its one open item. The plots in this datasheet are made by ``make datasheet``
+The sign-off run given here ends SIGNOFF OPEN, with the loop DC gain row and
+the two loop-delay rows as its open items. The plots in this datasheet are made by ``make datasheet``
 (``tools/plots.py``) from the last ``signoff run signoff/weyro.toml``, except
 Figure 4, which ``make layout-picture`` makes from the drawn core.
