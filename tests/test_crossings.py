@@ -58,7 +58,7 @@ def test_cmp_delay_at_each_pairing_and_three_temperatures():
         {(pairing, temp, 1.8) for pairing in TEN for temp in (-40, 27, 125)}
 
 
-def test_mismatch_seeds_at_the_three_default_pairings():
+def test_mismatch_seeds_at_the_five_default_pairings():
     found = crossings.runs(["trimmed_mismatch"])
     assert [(crossings.pairing_label(run.process, run.passives), run.seed) for run in found] == \
         [(pairing, seed) for pairing in ("tt_nom", "fs_high", "sf_low", "sf_high", "ss_high") for seed in range(1, 9)]
