@@ -14,11 +14,15 @@ all: rtl
 # Logic
 # ---------------------------------------------------------------------------
 
-rtl: build/rtl/trim_search_cosim.vvp
+rtl: build/rtl/trim_search_cosim.vvp build/rtl/spread_cosim.vvp
 
 build/rtl/trim_search_cosim.vvp: rtl/trim_search_cosim.sv rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s trim_search_cosim -o $@ $^
+
+build/rtl/spread_cosim.vvp: rtl/spread_cosim.sv rtl/spread.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s spread_cosim -o $@ $^
 
 build/rtl/tb_trim_rate.vvp: tests/rtl/tb_trim_rate.sv rtl/trim_search.sv
 	mkdir -p build/rtl
@@ -33,12 +37,12 @@ trim-rate: build/rtl/tb_trim_rate.vvp build/rtl/tb_trim_rate_full.vvp
 	vvp -n build/rtl/tb_trim_rate.vvp
 	vvp -n build/rtl/tb_trim_rate_full.vvp
 
-# trim search bench and reset test
+# trim search and spread benches, and the reset test of weyro_ctrl
 logic:
 	signoff sim $(CONFIG) logic
 	signoff sim $(CONFIG) reset
 
-# trim search through the OpenROAD flow, slack at the slow and fast corners
+# weyro_ctrl through the OpenROAD flow, slack at the slow and fast corners
 flow:
 	signoff sim $(CONFIG) flow
 

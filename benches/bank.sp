@@ -1,4 +1,4 @@
-bank: capacitance at RAMP over the trim codes of the three ranges
+bank: capacitance at RAMP over the trim codes of the three ranges and the spread codes
 * ---------------------------------------------------------------------------
 * bank.sp                  core capacitance at every code of each range
 * ---------------------------------------------------------------------------
@@ -24,16 +24,30 @@ xtin5  tin5 0 0 vddb vddb trim5 sky130_fd_sc_hd__inv_1
 xtinc0 tinc0 0 0 vddb vddb coarse0 sky130_fd_sc_hd__inv_1
 xtinc1 tinc1 0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 
+* spread pins, at the centre code 16 unless the sweep sets them
+vtsp0  tsp0 0 {vdd}
+vtsp1  tsp1 0 {vdd}
+vtsp2  tsp2 0 {vdd}
+vtsp3  tsp3 0 {vdd}
+vtsp4  tsp4 0 0
+xtsp0  tsp0 0 0 vddb vddb spread0 sky130_fd_sc_hd__inv_1
+xtsp1  tsp1 0 0 vddb vddb spread1 sky130_fd_sc_hd__inv_1
+xtsp2  tsp2 0 0 vddb vddb spread2 sky130_fd_sc_hd__inv_1
+xtsp3  tsp3 0 0 vddb vddb spread3 sky130_fd_sc_hd__inv_1
+xtsp4  tsp4 0 0 vddb vddb spread4 sky130_fd_sc_hd__inv_1
+
 * core and its switches, RAMP held near the middle of its swing
-xcore  ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 core
+xcore  ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
 xsw    0 trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
-+      b0 b1 b2 b3 b4 b5 bc0 bc1 switches
++      spread0 spread1 spread2 spread3 spread4
++      b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches
 vramp  ramp 0 dc 0.6 ac 1
 
 * timing capacitor alone: a second core with every bottom plate on its RAMP,
 * so the bank units carry no charge and only the plates and the wiring to
 * VSS remain
-xtiming timing 0 timing timing timing timing timing timing timing timing core
+xtiming timing 0 timing timing timing timing timing timing timing timing
++       timing timing timing timing timing core
 vtiming timing 0 dc 0.6 ac 1
 
 .include benches/bank_sweep.inc

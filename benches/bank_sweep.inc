@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * bank_sweep.inc           code sweep and step figures of the bank
 * ---------------------------------------------------------------------------
-* The deck supplies vddb, the pin sources vtin0 to vtin5, vtinc0 and vtinc1
-* (a low input sets the pin), vramp driving RAMP of the core under test and
-* vtiming driving the timing capacitor alone, each with ac 1.
+* The deck supplies vddb, the pin sources vtin0 to vtin5, vtinc0, vtinc1 and
+* vtsp0 to vtsp4 (a low input sets the pin, and the spread pins start at the
+* centre code 16), vramp driving RAMP of the core under test and vtiming
+* driving the timing capacitor alone, each with ac 1.
 
 .control
 set num_threads=1
@@ -45,6 +46,37 @@ while range < 3
   let range = range + 1
 end
 
+* every spread code at code 32 of the middle range, last of the sweep above
+* but for its code
+let spread_caps = vector(32)
+let bit = 0
+while bit < 6
+  let level = (bit ne 5) * supply
+  alter vtin$&bit dc = $&level
+  let bit = bit + 1
+end
+let level = 0
+alter vtinc0 dc = $&level
+let level = supply
+alter vtinc1 dc = $&level
+let spread = 0
+while spread < 32
+  let bit = 0
+  while bit < 5
+    let set = floor(spread / 2^bit) - 2 * floor(spread / 2^(bit + 1))
+    let level = (1 - set) * supply
+    alter vtsp$&bit dc = $&level
+    let bit = bit + 1
+  end
+  ac lin 1 4meg 4meg
+  let now = -imag(i(vramp)) / (2 * pi * 4e6)
+  set here = $curplot
+  setplot const
+  let spread_caps[spread] = {$here}.now
+  destroy {$here}
+  let spread = spread + 1
+end
+
 * steps of each range
 * A step in % falls along the range as C grows, so the bits' balance is
 * judged on the steps in farads against the range's mean step. A step under
@@ -75,6 +107,24 @@ while range < 3
   echo "step_low_range{$k}_rel = $&step_low"
   let range = range + 1
 end
+
+* steps of the spread bank, judged as the trim ranges
+let up   = 100 * (spread_caps[1,31] - spread_caps[0,30]) / spread_caps[0,30]
+let rise = spread_caps[1,31] - spread_caps[0,30]
+let mean = (spread_caps[31] - spread_caps[0]) / 31
+if vecmin(up) le 1e-4
+  let monotonic = 0
+end
+let spread_step_max_pct  = vecmax(up)
+let spread_step_min_pct  = vecmin(up)
+let spread_step_mean_ff  = mean * 1e15
+let spread_step_high_rel = vecmax(rise) / mean
+let spread_step_low_rel  = vecmin(rise) / mean
+echo "spread_step_max_pct = $&spread_step_max_pct"
+echo "spread_step_min_pct = $&spread_step_min_pct"
+echo "spread_step_mean_ff = $&spread_step_mean_ff"
+echo "spread_step_high_rel = $&spread_step_high_rel"
+echo "spread_step_low_rel = $&spread_step_low_rel"
 
 * overlap of adjacent ranges at the search's probe code 63
 let overlap_01  = 100 * (caps[63] / caps[64] - 1)

@@ -35,7 +35,8 @@ rref     vref_src vref 5k
 * Device under test and its load
 * ---------------------------------------------------------------------------
 
-xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1 clk weyro
+xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
++     spread0 spread1 spread2 spread3 spread4 clk weyro
 cclk  clk 0 100f
 xload clk 0 0 vddb vddb clk_load sky130_fd_sc_hd__inv_4
 
@@ -65,6 +66,13 @@ adone [done_d] [done_level] to_level
 .model to_logic adc_bridge in_low={vdd/2 - 1m} in_high={vdd/2 + 1m} rise_delay=0.1n fall_delay=0.1n
 .model to_pin   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 .model to_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+
+* spread code held at its centre (16), as the search holds it
+xtsp0 vddb 0 0 vddb vddb spread0 sky130_fd_sc_hd__inv_1
+xtsp1 vddb 0 0 vddb vddb spread1 sky130_fd_sc_hd__inv_1
+xtsp2 vddb 0 0 vddb vddb spread2 sky130_fd_sc_hd__inv_1
+xtsp3 vddb 0 0 vddb vddb spread3 sky130_fd_sc_hd__inv_1
+xtsp4 0    0 0 vddb vddb spread4 sky130_fd_sc_hd__inv_1
 
 * two kit inverters give each control pin a real edge
 xtrim_a0 drive0 0 0 vddb vddb mid0  sky130_fd_sc_hd__inv_1

@@ -34,12 +34,20 @@ etinc1 tinc1 0 vddb 0 {1 - coarse1}
 xtinc0 tinc0 0 0 vddb vddb coarse0 sky130_fd_sc_hd__inv_1
 xtinc1 tinc1 0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 
+* spread code at its centre (16), mode off, through kit inverters
+xtsp0 vddb 0 0 vddb vddb spread0 sky130_fd_sc_hd__inv_1
+xtsp1 vddb 0 0 vddb vddb spread1 sky130_fd_sc_hd__inv_1
+xtsp2 vddb 0 0 vddb vddb spread2 sky130_fd_sc_hd__inv_1
+xtsp3 vddb 0 0 vddb vddb spread3 sky130_fd_sc_hd__inv_1
+xtsp4 0    0 0 vddb vddb spread4 sky130_fd_sc_hd__inv_1
+
 * reference through its source impedance
 vref  vref_src 0 0.6
 rref  vref_src vref 5k
 
 * macro
-xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1 clk weyro
+xdut  vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
++     spread0 spread1 spread2 spread3 spread4 clk weyro
 
 * converter load on CLK
 cclk  clk 0 100f

@@ -27,7 +27,8 @@ vramp   ramp 0 dc 0.55
 von     on_in 0 {vdd}
 xon     on_in 0 0 vddb vddb on_n sky130_fd_sc_hd__inv_1
 xonb    on_n  0 0 vddb vddb on   sky130_fd_sc_hd__inv_1
-xsw     0 on on on on on on on on b0 b1 b2 b3 b4 b5 bc0 bc1 switches
+xsw     0 on on on on on on on on on on on on on
++       b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches
 ib0     0 b0 1u
 ib1     0 b1 1u
 ib2     0 b2 1u
@@ -36,6 +37,11 @@ ib4     0 b4 1u
 ib5     0 b5 1u
 ibc0    0 bc0 1u
 ibc1    0 bc1 1u
+is0     0 s0 1u
+is1     0 s1 1u
+is2     0 s2 1u
+is3     0 s3 1u
+is4     0 s4 1u
 
 .control
 set num_threads=1
@@ -44,7 +50,7 @@ set num_threads=1
 op
 let supply_value = v(vddb)
 set supply = "$&supply_value"
-foreach node vl vh b0 b1 b2 b3 b4 b5 bc0 bc1
+foreach node vl vh b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4
   let value = v($node)
   echo "model_dc: v_$node = $&value"
 end

@@ -1,19 +1,21 @@
 * ---------------------------------------------------------------------------
-* core.spice               MIM array: timing plates, bank, coarse capacitors
+* core.spice               MIM array: timing plates, bank, coarse, spread
 * ---------------------------------------------------------------------------
-* The bank and both coarse capacitors are built of one 2.40 um unit (13.0 fF
-* at typical), so their ratios hold at every capacitor corner. The timing
-* capacitor is a few large plates, whose edge term moves them less than the
-* units at the capacitor corners. Top plates are on RAMP. The dummy ring of
-* the layout has both plates on VSS and is not listed here. The counts and
-* the sides must match N_PLATES, PLATE, UNIT and N_COARSE in layout/core.py.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
+* The bank, both coarse capacitors and the spread bank are built of one
+* 2.40 um unit (13.0 fF at typical), so their ratios hold at every capacitor
+* corner. The timing capacitor is a few large plates, whose edge term moves
+* them less than the units at the capacitor corners. Top plates are on RAMP.
+* The dummy ring of the layout has both plates on VSS and is not listed here.
+* The counts and the sides must match N_PLATES, PLATE, UNIT, N_COARSE and
+* SPREAD_BITS in layout/core.py.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
 
-* timing capacitor, 4 plates of 11.40 um (about 0.27 pF each at typical)
-xct_1    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
-xct_2    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
-xct_3    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
-xct_4    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.40 l=11.40
+* timing capacitor, 4 plates of 9.64 um (about 0.20 pF each at typical)
+* The plates gave up the 16 spread units that sit on RAMP at the centre code.
+xct_1    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xct_2    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xct_3    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xct_4    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
 
 * bit 0, 1 unit
 xcb0_1   RAMP B0  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
@@ -90,7 +92,7 @@ xcb5_30  RAMP B5  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcb5_31  RAMP B5  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcb5_32  RAMP B5  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 
-* coarse capacitor 0, 60 units
+* coarse capacitor 0, 62 units
 xcc0_1   RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc0_2   RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc0_3   RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
@@ -151,8 +153,10 @@ xcc0_57  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc0_58  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc0_59  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc0_60  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcc0_61  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcc0_62  RAMP BC0 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 
-* coarse capacitor 1, 60 units
+* coarse capacitor 1, 62 units
 xcc1_1   RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc1_2   RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc1_3   RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
@@ -213,5 +217,47 @@ xcc1_57  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc1_58  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc1_59  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 xcc1_60  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcc1_61  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcc1_62  RAMP BC1 sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 
+* spread bit 0, 1 unit
+xcs0_1   RAMP S0  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+
+* spread bit 1, 2 units
+xcs1_1   RAMP S1  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs1_2   RAMP S1  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+
+* spread bit 2, 4 units
+xcs2_1   RAMP S2  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs2_2   RAMP S2  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs2_3   RAMP S2  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs2_4   RAMP S2  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+
+* spread bit 3, 8 units
+xcs3_1   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_2   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_3   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_4   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_5   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_6   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_7   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs3_8   RAMP S3  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+
+* spread bit 4, 16 units
+xcs4_1   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_2   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_3   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_4   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_5   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_6   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_7   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_8   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_9   RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_10  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_11  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_12  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_13  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_14  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_15  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xcs4_16  RAMP S4  sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
 .ends core

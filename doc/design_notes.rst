@@ -651,3 +651,57 @@ and the model bench reads 0.54% and 0.62% as the largest step and -0.10% and
 bench). The same run found that the planted ramp fault no longer applied,
 because note 43 changed the lines around it, and the patch was rebuilt on the
 new ramp cell with the same slip.
+
+46. Range margin after the spread bank
+======================================
+
+The spread bank puts 16 of its 31 units on RAMP at the centre code, so the
+four timing plates gave them up, first at 10.00 um and then at 9.75 um. With
+the spread units, their bottom-plate routes and 15.6 fF more of RAMP's own
+wiring in the redrawn core, the pairing bench read 5.96% at ff with passives
+high (range 0 code 0) and 5.98% at ss with passives low (range 2 code 63),
+against 6.18% and 6.50% before (``signoff sim`` of the pairing bench,
+extracted core). Their sum fell by 0.74%, and with the last measured
+mismatch spread both three-sigma goals would have read 1.8% and 1.6%. Three
+things took reach. The units that replaced plate area move more at the
+capacitor corners than the plates, because of their edge term. The refitted
+route pads of the core script (BUS_WEIGHT 0.9) made every bank unit's
+off-state residual larger, and the mean unit step fell from 11.63 to 11.57 fF
+at tt (core's bank bench). The spread bank's off units and routes add to the
+fixed capacitance at every code. Both coarse capacitors went from 60 to 62
+units and the plates to 9.64 um, which gives 6.49% and 6.75% at the same
+pairings. The overlap of adjacent ranges fell from about 1.0% to 0.37% at its
+worst pairing (ss with passives low, ranges 0 and 1), which still holds the
+own row at 0 or more.
+
+47. First co-simulated sweep after power-up
+===========================================
+
+The first spread co-simulation at tt read a sweep mean of -0.151% at range 0
+code 0 against the own row's 0.1%. The periods of that first sweep showed
+0.5 to 3.4 ns extra at the first level where each spread bit turned on for
+the first time since power-up (levels 18, 20 and 24 going up, 15 going
+down), and about 0.2 ns less at every later level than a straight line
+through the others. A floating bottom plate takes its charge from the
+operating point, and the first time its switch closes that charge is dumped
+onto RAMP at the bottom of the ramp. Once every bit has switched, the plate
+sits near ground at each turn-on, as a plate held by its own junction does on
+silicon. The bench now runs the triangle from reset and turns the mode off
+during the second sweep, and measures that second whole sweep against the
+mode-off periods that follow it. It reads +0.005% at range 0 code 0 and
++0.001% at range 2 code 63 at tt, with the ends at +3.35% and -3.13% (spread
+bench, ``signoff sim``, extracted core).
+
+48. Model depth at the fast end of range 0
+==========================================
+
+The model read the depth at range 0 code 0 as +3.14% and -3.14% at tt, where
+the co-simulation read +3.35% and -3.13%. A period that is linear in the
+capacitance should give a larger fast end than slow end, as the transistors
+do. The loop delays and kicks of the model are interpolated over the
+capacitances of its delay runs, whose smallest is range 0 code 0 at the
+centre, and the interpolation held the end value for a core below it, so
+the fast end kept the longer delay of a slower ramp. The same held at the
+slow end of range 2 code 63. The equation now carries the end segments of
+the delay and kick tables on beyond the runs, and the model reads +3.34% and
+-3.14% there (model bench, ``signoff sim``, tt).

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# config.mk                ORFS configuration of the trim search
+# config.mk                ORFS configuration of weyro_ctrl
 # ---------------------------------------------------------------------------
 
 FLOW_FOLDER  := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
@@ -7,10 +7,12 @@ PROJECT_ROOT := $(abspath $(FLOW_FOLDER)/..)
 KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Design
-export DESIGN_NAME        = trim_search
-export DESIGN_NICKNAME    = trim_search
+export DESIGN_NAME        = weyro_ctrl
+export DESIGN_NICKNAME    = weyro_ctrl
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/trim_search.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/weyro_ctrl.sv \
+                            $(PROJECT_ROOT)/rtl/trim_search.sv \
+                            $(PROJECT_ROOT)/rtl/spread.sv
 export SDC_FILE           = $(FLOW_FOLDER)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# constraint.sdc           clocks and ports of the trim search
+# constraint.sdc           clocks and ports of weyro_ctrl
 # ---------------------------------------------------------------------------
 
 set ref_period   1000.0
@@ -33,10 +33,11 @@ set_timing_derate -late  -net_delay  1.05
 
 set_driving_cell -lib_cell $driver -pin X [all_inputs]
 
-# RST_N reaches only the reset synchronisers of both domains, and START only
-# its own synchroniser in the OSC_CLK domain, so both are false paths. The
-# nominal input delay keeps them off the list of unconstrained ports.
-set async_inputs [get_ports {RST_N START}]
+# RST_N reaches only the reset synchronisers of both domains, and START and
+# MODE only their own two-flop synchronisers in the OSC_CLK domain, so all
+# three are false paths. The nominal input delay keeps them off the list of
+# unconstrained ports.
+set async_inputs [get_ports {RST_N START MODE[*]}]
 set_input_delay -clock OSC_CLK 0.0 $async_inputs
 set_false_path -from $async_inputs
 
@@ -45,7 +46,7 @@ set_false_path -from $async_inputs
 # ---------------------------------------------------------------------------
 
 # to the switch drivers and the fuse logic
-set outputs [get_ports {TRIM[*] COARSE[*] DONE}]
+set outputs [get_ports {TRIM[*] COARSE[*] SPREAD[*] DONE}]
 set_load $load_pf $outputs
 set_output_delay -clock OSC_CLK -max [expr {$output_share * $osc_period}] $outputs
 set_output_delay -clock OSC_CLK -min 0.0 $outputs

@@ -9,16 +9,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-N_PLATES = 4
-PLATE    = 11.40          # um, side of each timing plate, w = l in core.spice
-N_COARSE = 60             # units of each of the two coarse capacitors
+N_PLATES    = 4
+PLATE       = 9.64        # um, side of each timing plate, w = l in core.spice
+N_COARSE    = 62          # units of each of the two coarse capacitors
+SPREAD_BITS = 5           # binary spread bank on RAMP, beside the trim bank
 
 # ---------------------------------------------------------------------------
 # Array and rules, in nm
 # ---------------------------------------------------------------------------
 
 BITS          = 6
-INNER_COLUMNS = 8         # bit 3 fills the centre row, bit 4 the next pair of rows
+INNER_COLUMNS = 8         # bit 3 fills the centre row
 LSB_COLUMNS   = 2
 UNIT          = 2400      # capm side, w = l = 2.40 in core.spice
 PLATE_MARGIN  = 140       # met3 around capm (capm.3)
@@ -39,7 +40,7 @@ PORT          = 600       # left ports, beyond the outer edge of the grid
 BUS_PITCH     = 1400      # right buses, a shield halfway between each pair
 SHIELD_VIA    = 5800      # via2 pitch from a met2 shield up to the VSS met3
 PAD_GAP       = 2000      # end of a pad to the next track on its line
-BUS_WEIGHT    = 0.6       # a micron of bus against one of track, from the extracted core
+BUS_WEIGHT    = 0.9       # a micron of bus against one of track, from the extracted core
 
 # dummies and the RAMP spine
 EAR_VIA       = 200       # capm edge to the short's via3 (80 in Magic's via3 rule)
@@ -58,32 +59,46 @@ LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44)
           "met4.label": (71, 5)}
 
 COARSE = ["BC0", "BC1"]
-NETS   = [f"B{bit}" for bit in range(BITS)] + COARSE
-LEFT   = ["B0", "B1", "B2", "B3"]         # ports at the left edge
-RIGHT  = ["B4", "B5"] + COARSE            # buses at the right edge, innermost first
-EMPTY = "-"                               # a slot with VSS met3 and no capm
+BANK   = [f"B{bit}" for bit in range(BITS)]
+SPREAD = [f"S{bit}" for bit in range(SPREAD_BITS)]
+NETS   = BANK + COARSE + SPREAD
+BINARY = [BANK, SPREAD]                          # routes padded to binary lengths
+LEFT   = BANK[:4] + SPREAD[:3]                   # ports at the left edge
+RIGHT  = ["S3", "B4", "S4", "B5"] + COARSE       # buses at the right edge, innermost first
+EMPTY  = "-"                                     # a slot with VSS met3 and no capm
 
-# Bits 0 to 2 sit in a block of their own next to the left ports, so that the
-# LSB's route stays near its share. Rows are counted from the centre row.
-LSB_BLOCK = {(-1, 0): "B1", (-1, 1): "B1", (0, 0): "B0", (0, 1): EMPTY,
-             (1, 0): "B2", (1, 1): "B2", (2, 0): "B2", (2, 1): "B2"}
-RISING    = {"B3": 0, "B2": 1}     # rows above the centre row whose units rise
+# Bits 0 to 2 of each bank sit in a block of their own next to the left ports,
+# so that the LSB's route stays near its share. Rows are counted from the
+# centre row. A block keeps to rows whose inner part is full, since RAMP's
+# strap from the block to the spine would short every dummy that it crosses.
+LSB_BLOCK = {(2, 0): "B1", (2, 1): "B1", (3, 0): "B0", (3, 1): EMPTY,
+             (4, 0): "B2", (4, 1): "B2", (5, 0): "B2", (5, 1): "B2",
+             (-5, 0): "S1", (-5, 1): "S1", (-4, 0): "S0", (-4, 1): EMPTY,
+             (-3, 0): "S2", (-3, 1): "S2", (-2, 0): "S2", (-2, 1): "S2"}
+RISING    = {"B3": 0, "B2": 4, "S2": -3}     # rows whose units rise
 
 
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
 
+def units_of(net, coarse):
+    return coarse if net in COARSE else 2**int(net[1:])
+
+
 def inner_block(coarse):
-    """Bits 3 to 5 and the coarse units around the block's centre: {(row, column): net}.
+    """Bit 3 and the bus groups around the block's centre: {(row, column): net}.
 
     Columns run from -INNER_COLUMNS/2 to INNER_COLUMNS/2 - 1. Bit 3 fills the
     centre row, and every later group takes whole pairs of rows r and -r, so
     each group is centred on the block. The outermost pair of a group may be
     partly filled, from the right in both rows so that its units lie next to
-    the RAMP spine, and the rest of that pair holds dummies.
+    the RAMP spine, and the rest of that pair holds dummies. The groups go out
+    in the order of their buses, smallest first, because a bus grows with its
+    rows' distance from the centre and the heaviest route for each unit sets
+    the pads of every bit.
     """
-    groups = [(f"B{bit}", 2**bit) for bit in range(4, BITS)] + [(net, coarse) for net in COARSE]
+    groups = [(net, units_of(net, coarse)) for net in RIGHT]
     half = INNER_COLUMNS // 2
     slots = {(0, column): "B3" for column in range(-half, half)}
     if 2**3 != INNER_COLUMNS:
@@ -107,12 +122,12 @@ def inner_block(coarse):
 def array(coarse):
     """Every slot as {(row, column): net} from the bottom left, with the centre row and the frame's size.
 
-    A ring of dummies surrounds the LSB block and the inner block. A dummy has
+    A ring of dummies surrounds the LSB blocks and the inner block. A dummy has
     both plates on VSS.
     """
     inner, half_rows = inner_block(coarse)
-    if half_rows < 3:
-        raise SystemExit("core: the inner block is too short for the LSB block")
+    if max(abs(row) for row, _ in LSB_BLOCK) > half_rows:
+        raise SystemExit("core: the inner block is too short for the LSB blocks")
     rows, columns = 2 * half_rows + 3, 1 + LSB_COLUMNS + INNER_COLUMNS + 1
     centre = half_rows + 1
     first = 1 + LSB_COLUMNS + INNER_COLUMNS // 2
@@ -126,17 +141,22 @@ def array(coarse):
         inner_nets = {units[(row, column)] for column in range(1 + LSB_COLUMNS, columns - 1)} - {"VSS"}
         if len(inner_nets) > 1:
             raise SystemExit(f"core: row {row} holds {sorted(inner_nets)}, one net a row is needed")
+        lsb_units = [units[(row, column)] for column in range(1, 1 + LSB_COLUMNS)]
+        inner_row = [units[(row, column)] for column in range(1 + LSB_COLUMNS, columns - 1)]
+        if set(lsb_units) & set(NETS) and "VSS" in inner_row:
+            raise SystemExit(f"core: row {row} holds LSB units beside dummies that RAMP's strap would cross")
     return units, rows, columns, centre
 
 
 def routes(units, centre):
-    """Track of every bank unit: {(row, column): (channel, track)}.
+    """Track of every unit on RAMP: {(row, column): (channel, track)}.
 
     Channel i lies between rows i and i + 1. Track 0 is its lower track and
-    track 1 its upper one. Rows of bits 4, 5 and the coarse capacitor drop
-    towards the centre row, which nests every net's channels inside those of
-    the nets after it. Bit 3 and the lower row of bit 2 rise, so that bit 2
-    keeps to one channel and no left port shares a track with bit 4.
+    track 1 its upper one. Rows of the bus groups drop towards the centre row,
+    which nests every net's channels inside those of the nets after it. Bit 3
+    and the lower row of each bit 2 rise, so that bit 2 keeps to one channel.
+    A left port runs from the edge to its units, so no two left ports may
+    share a track.
     """
     track = {}
     for (row, column), net in units.items():
@@ -146,6 +166,14 @@ def routes(units, centre):
             track[(row, column)] = (row, 0)
         else:
             track[(row, column)] = (row - 1, 1)
+
+    owners = {}
+    for slot, line in track.items():
+        if units[slot] in LEFT:
+            owners.setdefault(line, set()).add(units[slot])
+    for line, nets in owners.items():
+        if len(nets) > 1:
+            raise SystemExit(f"core: ports {sorted(nets)} share track {line}")
     return track
 
 
@@ -321,9 +349,11 @@ def draw(plates, side, coarse):
         else:
             segments[(channel, which, net)] = [low - WIRE // 2, bus_x[net] + WIRE // 2]
 
-    # pads: each bit's met2 drawn to 2^k times the LSB's, on free track along
-    # the far side of its own rows. A bus bit feeds its pads from its bus. A
-    # port bit first runs its track on, then turns in the last column gap.
+    # pads: each bit's met2 drawn to 2^k times one LSB's, shared by both banks,
+    # on free track along the far side of its own rows. A bus bit feeds its
+    # pads from its bus, whose growth to reach them counts too. A port bit
+    # runs its track on, and turns in the last column gap only if its own
+    # track has too little room.
     def length(net):
         total = 0
         for (_, _, other), (left, right) in segments.items():
@@ -345,18 +375,18 @@ def draw(plates, side, coarse):
 
     natural = {net: length(net) for net in NETS}
     ports = {net: [track_y(channel, which) for channel, which, other in segments if other == net] for net in LEFT}
-    lsb = max(natural[f"B{bit}"] / 2**bit for bit in range(1, BITS))
+    lsb = max(natural[net] / 2**bit for bank in BINARY for bit, net in enumerate(bank) if bit)
     turns = []
-    for bit in range(BITS):
-        net = f"B{bit}"
+    for bit, net in [(bit, net) for bank in BINARY for bit, net in enumerate(bank)]:
         missing = max(0, 10 * round((lsb * 2**bit - natural[net]) / 10))
+        spare = WIRE
         if net in LEFT and missing:
             key = max(key for key in segments if key[2] == net)
             right = segments[key][1]
-            if net not in lanes:
-                others = [span[0] for (c, w, other), span in segments.items()
-                          if (c, w) == key[:2] and other != net and span[0] > right]
-                room = min(others + [grid_right]) - PAD_GAP - right
+            others = [span[0] for (c, w, other), span in segments.items()
+                      if (c, w) == key[:2] and other != net and span[0] > right]
+            room = min(others + [grid_right]) - PAD_GAP - right
+            if net not in lanes or missing <= room:
                 grow = min(missing, max(0, room))
                 segments[key][1] += grow
                 missing -= grow
@@ -373,11 +403,17 @@ def draw(plates, side, coarse):
         elif missing:
             end = bus_x[net] + WIRE // 2
             for lane in sorted(lanes[net], key=lambda lane: abs(lane[0] - centre)):
-                grow = min(missing, end - free_left(*lane, end))
+                levels = [track_y(channel, which) for channel, which, other in segments if other == net]
+                level = track_y(*lane)
+                reach = 10 * round(BUS_WEIGHT * max(0, min(levels) - level, level - max(levels)) / 10)
+                spare = max(spare, reach)
+                grow = min(missing - reach, end - free_left(*lane, end))
                 if grow > 0:
                     segments[(*lane, net)] = [end - grow, end]
-                    missing -= grow
-        if missing > WIRE:
+                    missing -= grow + reach
+
+        # A bus bit may stay short by less than the bus that a pad would add.
+        if missing > spare:
             raise SystemExit(f"core: no free track for {missing} nm of {net}'s pad")
     for x, low, high in turns:
         box("met2", x - WIRE // 2, min(low, high) - WIRE // 2, x + WIRE // 2, max(low, high) + WIRE // 2)
@@ -389,7 +425,7 @@ def draw(plates, side, coarse):
         level = track_y(channel, which)
         box("met2", left, level - WIRE // 2, right, level + WIRE // 2)
 
-    # left ports, bit 2's two tracks joined at its port
+    # left ports, each bit 2's two tracks joined at its port
     for net in LEFT:
         low, high = min(ports[net]), max(ports[net])
         box("met2", port_x, low - WIRE // 2, port_x + WIRE, high + WIRE // 2)
@@ -434,7 +470,7 @@ def main():
     counts["dummies"] = sum(found == "VSS" for found in units.values())
     size = layout.top_cell().bbox().to_dtype(layout.dbu)
     print(f"core: {rows} x {columns} units at {PITCH_X / 1000:.2f} x {PITCH_Y / 1000:.2f} um, "
-          f"{N_PLATES} plates of {PLATE} um, {size.width():.2f} x {size.height():.2f} um, "
+          f"{N_PLATES} plates of {PLATE:.2f} um, {size.width():.2f} x {size.height():.2f} um, "
           + " ".join(f"{net} {n}" for net, n in counts.items()))
     return 0
 

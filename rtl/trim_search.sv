@@ -15,7 +15,8 @@ module trim_search #(
     input  logic       START,
     output logic [1:0] COARSE,
     output logic [5:0] TRIM,
-    output logic       DONE
+    output logic       DONE,
+    output logic       BUSY
 );
 
     // The counter saturates instead of wrapping, so an oscillator above
@@ -204,6 +205,8 @@ module trim_search #(
             endcase
         end
     end
+
+    assign BUSY = state != IDLE && state != FINISHED;
 
     // =======================================================================
     // Oscillator domain: trim and range outputs

@@ -22,7 +22,8 @@ module trim_search_cosim (
         .START   (inputs[0]),
         .COARSE  (coarse),
         .TRIM    (trim),
-        .DONE    (done)
+        .DONE    (done),
+        .BUSY    ()
     );
 
     assign outputs = {done, coarse, trim};

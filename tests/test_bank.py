@@ -28,6 +28,11 @@ vtin4  tin4  0 0
 vtin5  tin5  0 0
 vtinc0 tinc0 0 0
 vtinc1 tinc1 0 0
+vtsp0  tsp0  0 1.8
+vtsp1  tsp1  0 1.8
+vtsp2  tsp2  0 1.8
+vtsp3  tsp3  0 1.8
+vtsp4  tsp4  0 0
 e0  g0  0 vddb tin0  1
 e1  g1  0 vddb tin1  1
 e2  g2  0 vddb tin2  1
@@ -36,6 +41,11 @@ e4  g4  0 vddb tin4  1
 e5  g5  0 vddb tin5  1
 ec0 gc0 0 vddb tinc0 1
 ec1 gc1 0 vddb tinc1 1
+es0 gs0 0 vddb tsp0  1
+es1 gs1 0 vddb tsp1  1
+es2 gs2 0 vddb tsp2  1
+es3 gs3 0 vddb tsp3  1
+es4 gs4 0 vddb tsp4  1
 .model switch nmos level=1 vto=0.5 kp=1e-4
 m0  b0  g0  0 0 switch w=1000u l=1u
 m1  b1  g1  0 0 switch w=1000u l=1u
@@ -45,9 +55,15 @@ m4  b4  g4  0 0 switch w=1000u l=1u
 m5  b5  g5  0 0 switch w=1000u l=1u
 mc0 bc0 gc0 0 0 switch w=1000u l=1u
 mc1 bc1 gc1 0 0 switch w=1000u l=1u
-xcore   ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 core
+ms0 s0  gs0 0 0 switch w=1000u l=1u
+ms1 s1  gs1 0 0 switch w=1000u l=1u
+ms2 s2  gs2 0 0 switch w=1000u l=1u
+ms3 s3  gs3 0 0 switch w=1000u l=1u
+ms4 s4  gs4 0 0 switch w=1000u l=1u
+xcore   ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
 vramp   ramp 0 dc 0.6 ac 1
-xtiming timing 0 timing timing timing timing timing timing timing timing core
+xtiming timing 0 timing timing timing timing timing timing timing timing
++       timing timing timing timing timing core
 vtiming timing 0 dc 0.6 ac 1
 .include {sweep}
 .end
@@ -56,6 +72,8 @@ vtiming timing 0 dc 0.6 ac 1
 RANGES = (0, 1, 2)
 FIGURES = (["monotonic", "c_range0_code0_pf", "c_range2_code63_pf", "c_timing_pf",
             "overlap_01_pct", "overlap_12_pct", "overlap_pct"]
+           + [f"spread_step_{kind}_{unit}" for kind, unit in (("max", "pct"), ("min", "pct"), ("mean", "ff"),
+                                                              ("high", "rel"), ("low", "rel"))]
            + [f"step_{kind}_range{k}_{unit}" for k in RANGES
               for kind, unit in (("max", "pct"), ("min", "pct"), ("mean", "ff"), ("high", "rel"),
                                  ("low", "rel"))])
@@ -89,15 +107,22 @@ def sweep(case, folder):
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
-# The synthetic cores have 1 pF of timing capacitor, so range k of a bank
-# with coarse capacitors of 500 fF starts at 1 + 0.5k pF.
+# The synthetic cores have 1 pF on RAMP at the spread centre (840 fF of
+# plate and 160 fF of spread bit 4), so range k of a bank with coarse
+# capacitors of 500 fF starts at 1 + 0.5k pF. The spread sweep runs at code
+# 32 of range 1, 1.66 pF at spread code 0.
 
 def test_linear_bank(tmp_path):
     figures = sweep("bank_linear.spice", tmp_path)
     assert figures["monotonic"] == 1
     assert figures["c_range0_code0_pf"] == pytest.approx(1.0, rel=1e-3)
     assert figures["c_range2_code63_pf"] == pytest.approx(2.63, rel=1e-3)
-    assert figures["c_timing_pf"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["c_timing_pf"] == pytest.approx(0.84, rel=1e-3)
+    assert figures["spread_step_max_pct"] == pytest.approx(100 * 10 / 1660, rel=1e-3)
+    assert figures["spread_step_min_pct"] == pytest.approx(100 * 10 / 1960, rel=1e-3)
+    assert figures["spread_step_mean_ff"] == pytest.approx(10, rel=1e-3)
+    assert figures["spread_step_high_rel"] == pytest.approx(1, rel=1e-3)
+    assert figures["spread_step_low_rel"] == pytest.approx(1, rel=1e-3)
     for k in RANGES:
         start = 1000 + 500 * k
         assert figures[f"step_max_range{k}_pct"] == pytest.approx(100 * 10 / start, rel=1e-3)
@@ -171,6 +196,24 @@ def test_dip_in_one_range(case, dipped, tmp_path):
             assert figures[f"step_min_range{k}_pct"] < 0
         else:
             assert figures[f"step_min_range{k}_pct"] > 1e-4
+
+
+def test_spread_dip(tmp_path):
+    figures = sweep("bank_spread_dip.spice", tmp_path)
+    assert figures["monotonic"] == 0
+    assert figures["spread_step_min_pct"] == pytest.approx(-100 * 10 / 1810, rel=1e-3)
+    assert figures["spread_step_mean_ff"] == pytest.approx(290 / 31, rel=1e-3)
+    for k in RANGES:
+        assert figures[f"step_min_range{k}_pct"] > 1e-4
+
+
+def test_spread_flat(tmp_path):
+    figures = sweep("bank_spread_flat.spice", tmp_path)
+    assert figures["monotonic"] == 0
+    assert figures["spread_step_min_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["spread_step_low_rel"] == pytest.approx(0, abs=1e-3)
+    for k in RANGES:
+        assert figures[f"step_min_range{k}_pct"] > 1e-4
 
 
 # ---------------------------------------------------------------------------

@@ -15,7 +15,7 @@ import period_model  # noqa: E402
 
 
 def blocks(charge=10e-6, discharge=10e-6, delay_high=1e-12, delay_low=1e-12, load=0.0,
-           resistance=1e3, bit_cap=None, kick_high=0.0, kick_low=0.0):
+           resistance=1e3, bit_cap=None, kick_high=0.0, kick_low=0.0, spread_resistance=1e-3):
     voltage = np.linspace(0.2, 1.0, 81)
     return period_model.Blocks(
         v_low=0.35, v_high=0.75, ramp_voltage=voltage,
@@ -28,7 +28,9 @@ def blocks(charge=10e-6, discharge=10e-6, delay_high=1e-12, delay_low=1e-12, loa
         kick_high=np.array([kick_high, kick_high]),
         kick_low=np.array([kick_low, kick_low]),
         bit_cap=np.full(8, 15e-15) if bit_cap is None else bit_cap,
-        switch_resistance=np.full(8, resistance))
+        switch_resistance=np.full(8, resistance),
+        spread_cap=15e-15 * 2.0 ** np.arange(5),
+        spread_resistance=spread_resistance / 2.0 ** np.arange(5))
 
 
 # ---------------------------------------------------------------------------
@@ -44,6 +46,26 @@ def test_unequal_currents_add_their_half_periods():
     period = period_model.period(blocks(charge=10e-6, discharge=20e-6, delay_high=0.0, delay_low=0.0),
                                  2e-12, 2e-12, 0, 0)
     assert period == pytest.approx(2e-12 * 0.4 / 10e-6 + 2e-12 * 0.4 / 20e-6, rel=1e-9)
+
+
+def test_spread_switch_lag_shortens_the_period():
+    # bit 4 alone on at the centre code, 240 fF through 62.5 Ohm on 2 pF
+    fast = period_model.period(blocks(delay_high=0.0, delay_low=0.0, spread_resistance=1e3),
+                               2e-12, 2e-12, 0, 0, level=0)
+    centre = period_model.period(blocks(delay_high=0.0, delay_low=0.0, spread_resistance=1e3),
+                                 2e-12, 2e-12, 0, 0, level=16)
+    assert fast - centre == pytest.approx(4 * 62.5 * (240e-15) ** 2 / 2e-12, rel=1e-6)
+
+
+def test_delay_carries_on_beyond_its_runs():
+    assert period_model.extended(0.5, [1.0, 2.0, 4.0], [10.0, 12.0, 13.0]) == pytest.approx(9.0)
+    assert period_model.extended(5.0, [1.0, 2.0, 4.0], [10.0, 12.0, 13.0]) == pytest.approx(13.5)
+    assert period_model.extended(3.0, [1.0, 2.0, 4.0], [10.0, 12.0, 13.0]) == pytest.approx(12.5)
+
+
+def test_spread_code_outside_its_bits_fails():
+    with pytest.raises(period_model.ModelError, match="spread code"):
+        period_model.period(blocks(), 2e-12, 2e-12, 0, 0, level=32)
 
 
 def test_load_time_adds_to_each_half():

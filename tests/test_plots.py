@@ -162,6 +162,7 @@ def fake_run(run):
         model = run / "model" / corner
         model.mkdir(parents=True)
         (model / "model.csv").write_text(model_table())
+        (model / "spread_levels.csv").write_text(levels_table())
         (model / "transistors.csv").write_text(
             "coarse,code,model_mhz,transistor_mhz,error_pct\n"
             + "".join(f"{coarse},{code},{unit_freq(coarse, code):.6f},{unit_freq(coarse, code):.6f},0\n"
@@ -175,10 +176,10 @@ def fake_run(run):
         square_wave(startup / name)
 
 
-def test_whole_run_draws_three_plots(tmp_path):
+def test_whole_run_draws_four_plots(tmp_path):
     fake_run(tmp_path / "spec")
     plots.main(["--run", str(tmp_path / "spec"), "--out", str(tmp_path / "doc")])
-    for name in ("frequency_code.png", "drift_supply.png", "startup.png"):
+    for name in ("frequency_code.png", "drift_supply.png", "startup.png", "spread_spectrum.png"):
         assert (tmp_path / "doc" / name).stat().st_size > 5000
 
 
@@ -198,3 +199,39 @@ def test_missing_transistor_table_fails(tmp_path):
     (tmp_path / "spec" / "model" / "ff_hot" / "transistors.csv").unlink()
     with pytest.raises(plots.PlotError, match="transistors.csv: no such file"):
         plots.main(["--run", str(tmp_path / "spec"), "--out", str(tmp_path / "doc")])
+
+
+# ---------------------------------------------------------------------------
+# Spread levels
+# ---------------------------------------------------------------------------
+
+def levels_table(skip=None, twice=False, die=(0, 52, 7, 15)):
+    lines = ["coarse,code,amplitude,dwell,level,period_ns"]
+    for level in range(32):
+        if level == skip:
+            continue
+        lines.append(",".join(str(value) for value in die) + f",{level},{250 * (1 + 0.005 * (level - 16)):.6f}")
+    if twice:
+        lines.append(lines[-1])
+    return "\n".join(lines) + "\n"
+
+
+def test_levels_known_answer(tmp_path):
+    path = tmp_path / "spread_levels.csv"
+    path.write_text(levels_table())
+    die, periods = plots.level_points(path)
+    assert die == (0, 52, 7, 15)
+    assert periods[16] == pytest.approx(250e-9)
+    assert periods[10] == pytest.approx(242.5e-9)
+    assert periods[22] == pytest.approx(257.5e-9)
+
+
+@pytest.mark.parametrize("text, says", [(levels_table(skip=5), "gaps"), (levels_table(twice=True), "twice"),
+                                        (levels_table().replace("0,52,7,15,31", "0,53,7,15,31"), "2 dies"),
+                                        (levels_table().replace(",250.000000", ",-250"), "not positive"),
+                                        ("coarse,code,level\n0,1,2\n", "no column")])
+def test_garbled_levels_fail(tmp_path, text, says):
+    path = tmp_path / "spread_levels.csv"
+    path.write_text(text)
+    with pytest.raises(plots.PlotError, match=says):
+        plots.level_points(path)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# flow.py                  trim search through the flow, timed
+# flow.py                  weyro_ctrl through the flow, timed
 # ---------------------------------------------------------------------------
 
 import math

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# logic.py                   trim search benches on Icarus
+# logic.py                   trim search and spread benches on Icarus
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
-DESIGN = Path("rtl/trim_search.sv")
+DESIGN = (Path("rtl/trim_search.sv"), Path("rtl/spread.sv"), Path("rtl/weyro_ctrl.sv"))
 
 
 class LogicError(Exception):
@@ -38,16 +38,20 @@ PHASES = tuple(f"{run} {phase}"
                              "reset_in_fastest_search", "done_after_fastest_restart",
                              "reset_in_middle_search", "done_after_middle_restart",
                              "reset_in_slowest_search", "done_after_slowest_restart",
-                             "done_after_second_start"))
+                             "done_after_second_start", "spread_running",
+                             "reset_in_sweep", "spread_after_reset"))
 
+# Each entry's figure is the sum over its benches, and every bench's log
+# must parse on its own.
 BENCHES = {
-    "bench": Bench("tb_trim_search", Path("tests/rtl/tb_trim_search.sv"), "failures"),
-    "reset": Bench("tb_trim_reset", Path("tests/rtl/tb_trim_reset.sv"), "unknown_outputs", PHASES),
+    "bench": (Bench("tb_trim_search", Path("tests/rtl/tb_trim_search.sv"), "failures"),
+              Bench("tb_spread", Path("tests/rtl/tb_spread.sv"), "failures")),
+    "reset": (Bench("tb_trim_reset", Path("tests/rtl/tb_trim_reset.sv"), "unknown_outputs", PHASES),),
 }
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="weyro trim search bench or reset test on Icarus")
+    parser = argparse.ArgumentParser(description="weyro logic benches or reset test on Icarus")
     parser.add_argument("bench", choices=sorted(BENCHES))
     return parser.parse_args()
 
@@ -88,6 +92,17 @@ def parse_log(text, bench):
     return int(match.group(1))
 
 
+def total(benches, logs):
+    """Sum one figure over several benches, from each bench's own log."""
+    figures = {bench.figure for bench in benches}
+    if len(figures) != 1:
+        raise LogicError(f"benches give different figures: {', '.join(sorted(figures))}")
+    missing = [bench.top for bench in benches if bench.top not in logs]
+    if missing:
+        raise LogicError(f"no log from {', '.join(missing)}")
+    return sum(parse_log(logs[bench.top], bench) for bench in benches)
+
+
 # ---------------------------------------------------------------------------
 # Compile and run
 # ---------------------------------------------------------------------------
@@ -110,7 +125,7 @@ def run(bench, folder):
     image = folder / f"{bench.top}.vvp"
     image.unlink(missing_ok=True)
 
-    sources = [ROOT / bench.source, ROOT / DESIGN]
+    sources = [ROOT / bench.source] + [ROOT / path for path in DESIGN]
     for path in sources:
         if not path.is_file():
             raise LogicError(f"{path}: no such file")
@@ -141,15 +156,18 @@ def run(bench, folder):
 
 def main():
     options = arguments()
-    bench = BENCHES[options.bench]
+    benches = BENCHES[options.bench]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
 
-    figure, text, log = run(bench, folder)
-    for line in text.splitlines():
-        if "FAIL" in line:
-            print(line, file=sys.stderr)
-    print(f"{bench.top}: log in {log}", file=sys.stderr)
-    print(f"{bench.figure} = {figure}")
+    logs = {}
+    for bench in benches:
+        figure, text, log = run(bench, folder)
+        for line in text.splitlines():
+            if "FAIL" in line:
+                print(line, file=sys.stderr)
+        print(f"{bench.top}: {bench.figure} = {figure}, log in {log}", file=sys.stderr)
+        logs[bench.top] = text
+    print(f"{benches[0].figure} = {total(benches, logs)}")
 
 
 if __name__ == "__main__":

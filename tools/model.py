@@ -15,6 +15,7 @@ import numpy as np
 
 import measure
 import period_model
+import spectrum
 from netlist import NetlistError, kit_cells
 from trimmed import Bench, BenchError, environment, run_ngspice
 
@@ -24,9 +25,11 @@ DELAY_WINDOW   = 2e-9
 DELAY_STEP     = 0.05e-9
 BANK_STEP      = 0.5e-9
 TOP_CELL       = Path("cells/weyro.spice")
-DC_NODES       = ("vl", "vh", "b0", "b1", "b2", "b3", "b4", "b5", "bc0", "bc1")
+DC_NODES       = ("vl", "vh", "b0", "b1", "b2", "b3", "b4", "b5", "bc0", "bc1", "s0", "s1", "s2", "s3", "s4")
+SWITCHED       = 8
 SWITCH_CURRENT = 1e-6
 PERIOD_MARGIN  = 0.05
+TARGET_HZ      = 4.0e6
 
 # Core near the middle code of each range, which sets the swing's slope. A
 # slope 35% off moves the core's charge by under 20 ppm (ff_hot, range 2), so
@@ -145,6 +148,39 @@ class BlockRuns:
         caps_down = np.array([values[f"q_down_{code}"] / swing for code in range(period_model.CODES)])
         return caps_up, caps_down
 
+    def spread(self, vdd, v_low, v_high, slope, coarse=1, code=32):
+        """Core capacitance at every spread code, at one code of one range,
+        rising and falling."""
+        corners, rise, fall = period_model.swing(v_low, v_high, slope)
+        points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in corners)
+        lines = [".include benches/model_bank.inc",
+                 f"vramp ramp 0 pwl({points})",
+                 ".options method=gear",
+                 ".control",
+                 "set num_threads=1",
+                 *[f"alter vtinc{index} dc = {vdd * (coarse <= index):g}"
+                   for index in range(period_model.RANGES - 1)],
+                 *[f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}"
+                   for bit in range(period_model.BITS)]]
+        for level in range(period_model.LEVELS):
+            lines += [f"alter vtsp{bit} dc = {vdd * (1 - ((level >> bit) & 1)):g}"
+                      for bit in range(period_model.SPREAD)]
+            lines += [f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
+                      f"meas tran q_up integ i(vramp) from={rise[0]:.6e} to={rise[1]:.6e}",
+                      f"meas tran q_down integ i(vramp) from={fall[0]:.6e} to={fall[1]:.6e}",
+                      f'echo "model_bank: q_up_{level} = $&q_up"',
+                      f'echo "model_bank: q_down_{level} = $&q_down"',
+                      "destroy all"]
+        lines.append(".endc")
+        _, log = self.run("spread", f"model: core on the swing over the spread codes, range {coarse} code {code}",
+                          lines)
+        names = [f"q_{side}_{level}" for level in range(period_model.LEVELS) for side in ("up", "down")]
+        values = parse_values(log, "model_bank:", names)
+        swing = v_high - v_low
+        caps_up = np.array([-values[f"q_up_{level}"] / swing for level in range(period_model.LEVELS)])
+        caps_down = np.array([values[f"q_down_{level}"] / swing for level in range(period_model.LEVELS)])
+        return caps_up, caps_down
+
     def direct_current(self):
         run, log = self.run("dc", "model: thresholds, ramp currents and switch drops",
                             [".include benches/model_dc.inc"])
@@ -231,8 +267,11 @@ def blocks_at_corner(runs, jobs, vdd):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(runs.bank, coarse, vdd, v_low, v_high, i_charge / cap)
                    for coarse, cap in enumerate(SWING_CAPS)]
+        spread_future = pool.submit(runs.spread, vdd, v_low, v_high, i_charge / SWING_CAPS[1])
         cores = [future.result() for future in futures]
+        spread = spread_future.result()
     caps = [0.5 * (up + down) for up, down in cores]
+    spread_caps = 0.5 * (spread[0] + spread[1])
 
     middle_cap = caps[1][32]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -253,6 +292,7 @@ def blocks_at_corner(runs, jobs, vdd):
                                                        v_low, v_high), enumerate(delay_caps)))
 
     resistance = np.array([values[f"v_{node}"] for node in DC_NODES[2:]]) / SWITCH_CURRENT
+    spread_bits = np.array([spread_caps[1 << bit] - spread_caps[0] for bit in range(period_model.SPREAD)])
     blocks = period_model.Blocks(
         v_low=v_low, v_high=v_high, ramp_voltage=voltage,
         charge_current=charge, discharge_current=discharge,
@@ -261,12 +301,39 @@ def blocks_at_corner(runs, jobs, vdd):
         delay_low=np.array([d[1] for d in delays]),
         kick_high=np.array([d[2] for d in delays]), kick_low=np.array([d[3] for d in delays]),
         bit_cap=period_model.bit_caps(caps),
-        switch_resistance=resistance)
+        switch_resistance=resistance[:SWITCHED],
+        spread_cap=spread_bits,
+        spread_resistance=resistance[SWITCHED:])
     try:
         blocks.check()
     except period_model.ModelError as error:
         raise BenchError(f"block results: {error}") from None
-    return blocks, cores
+    return blocks, cores, spread
+
+
+# ---------------------------------------------------------------------------
+# Spread mode
+# ---------------------------------------------------------------------------
+
+def level_periods(blocks, cores, spread, coarse, code, levels):
+    """Period at each spread code of one trim code, the spread bank's
+    capacitance against its centre added to the core's on either ramp."""
+    up, down = cores[coarse][0][code], cores[coarse][1][code]
+    centre = period_model.CENTRE
+    return {level: period_model.period(blocks, up + spread[0][level] - spread[0][centre],
+                                       down + spread[1][level] - spread[1][centre], code, coarse, level)
+            for level in levels}
+
+
+def depths(blocks, cores, spread, coarse, code):
+    """Frequency at both ends of the sweep against the centre, in %, each
+    positive when it moves the clock the right way."""
+    amplitude, _ = spectrum.amplitude_dwell(coarse, code)
+    centre = period_model.CENTRE
+    periods = level_periods(blocks, cores, spread, coarse, code,
+                            (centre - amplitude, centre, centre + amplitude))
+    return (100.0 * (periods[centre] / periods[centre - amplitude] - 1.0),
+            100.0 * (1.0 - periods[centre] / periods[centre + amplitude]))
 
 
 # ---------------------------------------------------------------------------
@@ -315,7 +382,7 @@ def main():
 
     # model at every code of each range
     runs = BlockRuns(folder, header, netlist, options.top, options.timeout)
-    blocks, cores = blocks_at_corner(runs, options.jobs, vdd)
+    blocks, cores, spread = blocks_at_corner(runs, options.jobs, vdd)
     model = [period_model.frequencies(blocks, up, down, coarse) for coarse, (up, down) in enumerate(cores)]
 
     with open(folder / "model.csv", "w") as table:
@@ -336,6 +403,42 @@ def main():
     print(f"max_step_pct = {period_model.max_step_pct(*model):.4f}")
     print(f"freq_range0_code0_mhz = {model[0][0] / 1e6:.5f}")
     print(f"freq_range{last}_code63_mhz = {model[last][63] / 1e6:.5f}")
+
+    # spread depth and spectrum at each check code, clock at half duty
+    names = {("triangle", "fundamental"): "spread_reduction_db",
+             ("pseudo_random", "fundamental"): "spread_reduction_random_db",
+             ("triangle", "harmonic_25"): "spread_reduction_h25_db",
+             ("pseudo_random", "harmonic_25"): "spread_reduction_random_h25_db"}
+    with open(folder / "spread.csv", "w") as table:
+        table.write("coarse,code,amplitude,dwell,depth_fast_pct,depth_slow_pct,"
+                    + ",".join(f"{profile}_{band}_db" for profile, band in names) + "\n")
+        for coarse, code in check_points():
+            fast, slow = depths(blocks, cores, spread, coarse, code)
+            amplitude, dwell = spectrum.amplitude_dwell(coarse, code)
+            periods = level_periods(blocks, cores, spread, coarse, code,
+                                    range(period_model.CENTRE - amplitude, period_model.CENTRE + amplitude + 1))
+            reductions = spectrum.profile_reductions(periods, 0.5, amplitude, dwell)
+            print(f"range {coarse} code {code}: A = {amplitude}, dwell {dwell}, ends {fast:+.3f} % and "
+                  f"{-slow:+.3f} %, triangle {reductions['triangle']['rate_hz'] / 1e3:.2f} kHz "
+                  f"{reductions['triangle']['fundamental_db']:.2f} dB, pseudo-random "
+                  f"{reductions['pseudo_random']['fundamental_db']:.2f} dB", file=sys.stderr)
+            print(f"spread_depth_pct = {fast:.4f}")
+            print(f"spread_depth_pct = {slow:.4f}")
+            for (profile, band), name in names.items():
+                print(f"{name} = {reductions[profile][f'{band}_db']:.3f}")
+            table.write(f"{coarse},{code},{amplitude},{dwell},{fast:.4f},{slow:.4f},"
+                        + ",".join(f"{reductions[profile][f'{band}_db']:.3f}" for profile, band in names) + "\n")
+
+    # level periods of the die that the search would trim, for the spectrum plot
+    coarse = next((index for index, freqs in enumerate(model) if freqs[-1] <= TARGET_HZ), len(model) - 1)
+    code = int(np.argmin(np.abs(model[coarse] - TARGET_HZ)))
+    amplitude, dwell = spectrum.amplitude_dwell(coarse, code)
+    periods = level_periods(blocks, cores, spread, coarse, code, range(period_model.LEVELS))
+    with open(folder / "spread_levels.csv", "w") as table:
+        table.write("coarse,code,amplitude,dwell,level,period_ns\n")
+        for level, value in periods.items():
+            table.write(f"{coarse},{code},{amplitude},{dwell},{level},{value * 1e9:.6f}\n")
+
     if options.no_transistors:
         return
 

@@ -24,9 +24,12 @@ import numpy as np
 
 import measure
 
-BITS   = 6
-CODES  = 64
-RANGES = 3
+BITS    = 6
+CODES   = 64
+RANGES  = 3
+SPREAD  = 5
+LEVELS  = 32
+CENTRE  = 16
 
 
 class ModelError(Exception):
@@ -51,6 +54,8 @@ class Blocks:
     kick_low:          np.ndarray   # charge kept over an excursion below VL
     bit_cap:           np.ndarray   # six bits, then the coarse capacitors BC0 and BC1
     switch_resistance: np.ndarray   # same order
+    spread_cap:        np.ndarray   # five spread bits
+    spread_resistance: np.ndarray   # same order
 
     def check(self):
         if not self.v_high > self.v_low > 0:
@@ -78,6 +83,10 @@ class Blocks:
                              f"six bits and both coarse capacitors")
         if np.any(np.asarray(self.bit_cap) <= 0) or np.any(np.asarray(self.switch_resistance) <= 0):
             raise ModelError("a bit capacitance or switch resistance is not positive")
+        if len(self.spread_cap) != SPREAD or len(self.spread_resistance) != SPREAD:
+            raise ModelError(f"spread capacitances and switch resistances need {SPREAD} values")
+        if np.any(np.asarray(self.spread_cap) <= 0) or np.any(np.asarray(self.spread_resistance) <= 0):
+            raise ModelError("a spread bit capacitance or switch resistance is not positive")
         for name in ("load_charge", "load_discharge"):
             if not getattr(self, name) >= 0:
                 raise ModelError(f"{name} is negative")
@@ -110,9 +119,28 @@ def on_switches(code, coarse):
     return np.array(bits + [int(coarse > index) for index in range(RANGES - 1)], dtype=bool)
 
 
-def period(blocks, cap_up, cap_down, code, coarse):
-    """Period in seconds at one code of one range, the core's capacitance
-    taken on the rising and the falling ramp."""
+def extended(x, points, values):
+    """Linear interpolation that carries the end segments on beyond the
+    points, since a spread level can take the core past the delay runs."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if x < points[0]:
+        return float(values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0]))
+    if x > points[-1]:
+        return float(values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2]))
+    return float(np.interp(x, points, values))
+
+
+def spread_switches(level):
+    """Spread bits that are on at one spread code."""
+    if not 0 <= level < LEVELS:
+        raise ModelError(f"spread code {level} lies outside 0 to {LEVELS - 1}")
+    return np.array([(level >> bit) & 1 for bit in range(SPREAD)], dtype=bool)
+
+
+def period(blocks, cap_up, cap_down, code, coarse, level=CENTRE):
+    """Period in seconds at one code of one range and one spread code, the
+    core's capacitance taken on the rising and the falling ramp at both."""
     if not 0 <= code < CODES:
         raise ModelError(f"code {code} lies outside 0 to {CODES - 1}")
     if not (cap_up > 0 and cap_down > 0):
@@ -127,10 +155,10 @@ def period(blocks, cap_up, cap_down, code, coarse):
     discharge_high = current_at(blocks, blocks.discharge_current, blocks.v_high)
     charge_low = current_at(blocks, blocks.charge_current, blocks.v_low)
     discharge_low = current_at(blocks, blocks.discharge_current, blocks.v_low)
-    delay_high = float(np.interp(core_cap, blocks.delay_cap, blocks.delay_high))
-    delay_low = float(np.interp(core_cap, blocks.delay_cap, blocks.delay_low))
-    kick_high = float(np.interp(core_cap, blocks.delay_cap, blocks.kick_high))
-    kick_low = float(np.interp(core_cap, blocks.delay_cap, blocks.kick_low))
+    delay_high = extended(core_cap, blocks.delay_cap, blocks.delay_high)
+    delay_low = extended(core_cap, blocks.delay_cap, blocks.delay_low)
+    kick_high = extended(core_cap, blocks.delay_cap, blocks.kick_high)
+    kick_low = extended(core_cap, blocks.delay_cap, blocks.kick_low)
     turns = (delay_high * (1 + charge_high / discharge_high) - kick_high / discharge_high
              + delay_low * (1 + discharge_low / charge_low) + kick_low / charge_low)
 
@@ -139,7 +167,9 @@ def period(blocks, cap_up, cap_down, code, coarse):
     discharge = current_at(blocks, blocks.discharge_current, middle)
     cap = core_cap + (blocks.load_charge + blocks.load_discharge) / (up + down)
     on = on_switches(code, coarse)
-    lag = np.sum(blocks.switch_resistance[on] * blocks.bit_cap[on] ** 2) / cap
+    spread_on = spread_switches(level)
+    lag = (np.sum(blocks.switch_resistance[on] * blocks.bit_cap[on] ** 2)
+           + np.sum(blocks.spread_resistance[spread_on] * blocks.spread_cap[spread_on] ** 2)) / cap
     switches = (charge + discharge) * (1 / charge + 1 / discharge) * lag
 
     return ramp + turns - switches

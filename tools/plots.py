@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 import measure  # noqa: E402
+import spectrum  # noqa: E402
 
 CORNERS    = ("tt", "ss_cold", "ff_hot")
 COLOURS    = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
@@ -165,6 +166,29 @@ def startup_points(path):
     return edges[1:], 1e-6 / np.diff(edges), time, supply
 
 
+def level_points(path):
+    """The trimmed die of spread_levels.csv and its period at every spread
+    code, as ((range, code, amplitude, dwell), {level: seconds})."""
+    table = rows(path, ("coarse", "code", "amplitude", "dwell", "level", "period_ns"))
+    dies = {(whole(row, "coarse", path), whole(row, "code", path), whole(row, "amplitude", path),
+             whole(row, "dwell", path)) for row in table}
+    if len(dies) != 1:
+        raise PlotError(f"{path}: {len(dies)} dies, expected 1")
+    periods = {}
+    for row in table:
+        level = whole(row, "level", path)
+        if level in periods:
+            raise PlotError(f"{path}: level {level} appears twice")
+        value = number(row, "period_ns", path)
+        if value <= 0:
+            raise PlotError(f"{path}: period {value} ns is not positive")
+        periods[level] = value * 1e-9
+    if sorted(periods) != list(range(spectrum.LEVELS)):
+        raise PlotError(f"{path}: levels {min(periods)} to {max(periods)} with gaps, expected 0 to "
+                        f"{spectrum.LEVELS - 1}")
+    return dies.pop(), periods
+
+
 # ---------------------------------------------------------------------------
 # Plots
 # ---------------------------------------------------------------------------
@@ -244,6 +268,33 @@ def startup_plot(run, out):
     plt.close(figure)
 
 
+def spectrum_plot(run, out):
+    folder = corner_folder(run, "model", "tt")
+    (coarse, code, amplitude, dwell), periods = level_points(folder / "spread_levels.csv")
+    centre = 1.0 / periods[spectrum.CENTRE]
+    clocks = {"off": spectrum.clock_edges([spectrum.CENTRE], periods, 0.5)}
+    for name, profile in spectrum.PROFILES.items():
+        levels = spectrum.cycle_levels(profile(amplitude), dwell, spectrum.COUNT)
+        clocks[name.replace("_", "-")] = spectrum.clock_edges(levels, periods, 0.5)
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.6, 3.4))
+    for axis, (band, harmonic, rbw) in zip(axes, spectrum.BANDS):
+        for (name, edges), colour in zip(clocks.items(), ("0.3", "tab:blue", "tab:orange")):
+            tuned, reading = spectrum.reading_curve(*edges, centre, harmonic, rbw)
+            axis.plot(tuned / 1e6, reading, color=colour, linewidth=1.0, label=name)
+        axis.set_xlim(harmonic * centre * 0.94 / 1e6, harmonic * centre * 1.06 / 1e6)
+        axis.set_ylim(-45, 0)
+        axis.set_xlabel(f"frequency (MHz), RBW {rbw / 1e3:g} kHz")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("reading (dB, 0/1 V clock)")
+    axes[0].legend(fontsize=7)
+    footer(figure, f"model, tt, range {coarse} code {code}, A = {amplitude}, dwell {dwell}, "
+                   f"average-power reading ({RUN}, model bench)")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out / "spread_spectrum.png", dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     options = arguments(argv)
     run, out = Path(options.run), Path(options.out)
@@ -253,6 +304,7 @@ def main(argv=None):
     frequency_plot(run, out)
     trimmed_plot(run, out)
     startup_plot(run, out)
+    spectrum_plot(run, out)
 
 
 if __name__ == "__main__":

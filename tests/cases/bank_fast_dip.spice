@@ -4,8 +4,8 @@
 * With BC0 open (range 0), bit 4 gains 10.3 fF through the first coarse
 * capacitor, so code 31 exceeds code 32 in range 0 only. In ranges 1 and 2
 * bit 4 keeps 0.15 fF more than bits 0 to 3.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
-ctiming  RAMP VSS 1p
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
+ctiming  RAMP VSS 840f
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
 cb2      RAMP B2  40f
@@ -15,4 +15,9 @@ cb5      RAMP B5  320f
 ccoarse0 RAMP BC0 500f
 ccoarse1 RAMP BC1 500f
 cx       B4   BC0 10.5f
+cs0      RAMP S0  10f
+cs1      RAMP S1  20f
+cs2      RAMP S2  40f
+cs3      RAMP S3  80f
+cs4      RAMP S4  160f
 .ends core

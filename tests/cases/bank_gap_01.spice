@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * Range 0 code 63 (1.63 pF) lies below range 1 code 0 (1.70 pF), while
 * range 1 code 63 (2.33 pF) lies above range 2 code 0 (2.20 pF).
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
-ctiming  RAMP VSS 1p
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
+ctiming  RAMP VSS 840f
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
 cb2      RAMP B2  40f
@@ -13,4 +13,9 @@ cb4      RAMP B4  160f
 cb5      RAMP B5  320f
 ccoarse0 RAMP BC0 700f
 ccoarse1 RAMP BC1 500f
+cs0      RAMP S0  10f
+cs1      RAMP S1  20f
+cs2      RAMP S2  40f
+cs3      RAMP S3  80f
+cs4      RAMP S4  160f
 .ends core

@@ -4,8 +4,8 @@
 * With BC1 grounded (range 2), an open bit 5 keeps 18.8 fF, so its step of
 * 301 fF falls below the 310 fF of bits 0 to 4 and code 32 is lower than
 * code 31 in range 2 only.
-.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1
-ctiming  RAMP VSS 1p
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
+ctiming  RAMP VSS 840f
 cb0      RAMP B0  10f
 cb1      RAMP B1  20f
 cb2      RAMP B2  40f
@@ -15,4 +15,9 @@ cb5      RAMP B5  320f
 ccoarse0 RAMP BC0 500f
 ccoarse1 RAMP BC1 500f
 cx       B5   BC1 20f
+cs0      RAMP S0  10f
+cs1      RAMP S1  20f
+cs2      RAMP S2  40f
+cs3      RAMP S3  80f
+cs4      RAMP S4  160f
 .ends core

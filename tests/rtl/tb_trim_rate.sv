@@ -54,7 +54,8 @@ module tb_trim_rate #(
         .START   (start),
         .COARSE  (coarse),
         .TRIM    (trim),
-        .DONE    (done)
+        .DONE    (done),
+        .BUSY    ()
     );
 
     // range index to the thermometer COARSE pins and back

@@ -167,7 +167,8 @@ module tb_trim_search;
         .START   (start),
         .COARSE  (coarse),
         .TRIM    (trim),
-        .DONE    (done)
+        .DONE    (done),
+        .BUSY    ()
     );
 
     always #(REF_NS / 2.0) ref_clk = ~ref_clk;

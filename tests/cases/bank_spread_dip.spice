@@ -1,0 +1,21 @@
+* ---------------------------------------------------------------------------
+* bank_spread_dip.spice    spread bit 4 short of bits 0 to 3
+* ---------------------------------------------------------------------------
+* The trim bank is the linear case's. Spread bit 4 holds 140 fF, so the step
+* from spread code 15 to 16 falls by 10 fF, and the trim ranges lose 20 fF.
+.subckt core RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
+ctiming  RAMP VSS 840f
+cb0      RAMP B0  10f
+cb1      RAMP B1  20f
+cb2      RAMP B2  40f
+cb3      RAMP B3  80f
+cb4      RAMP B4  160f
+cb5      RAMP B5  320f
+ccoarse0 RAMP BC0 500f
+ccoarse1 RAMP BC1 500f
+cs0      RAMP S0  10f
+cs1      RAMP S1  20f
+cs2      RAMP S2  40f
+cs3      RAMP S3  80f
+cs4      RAMP S4  140f
+.ends core

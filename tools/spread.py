@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# spread.py                  spread modulator co-simulated with weyro
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spectrum
+from netlist import NetlistError
+from trimmed import Bench, BenchError, conditioned_header, environment, run_ngspice
+
+ROOT      = Path(__file__).resolve().parent.parent
+MODULATOR = ROOT / "build" / "rtl" / "spread_cosim.vvp"
+BODY      = ROOT / "benches" / "spread.inc"
+CENTRE    = spectrum.CENTRE
+BITS      = 5
+
+# Code 0 of the fastest range and code 63 of the slowest, each with a period
+# a little above its slowest at any corner, which sizes the record.
+POINTS = ((0, 0, 0.25e-6), (2, 63, 0.42e-6))
+
+SETTLE    = 1.5e-6
+OFF_COUNT = 8
+SPARE     = 6
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="weyro spread modulator co-simulated with the transistors")
+    parser.add_argument("--top",     default="cells/weyro.spice")
+    parser.add_argument("--step",    type=float, default=1e-9, help="largest time step (s)")
+    parser.add_argument("--jobs",    type=int, default=2, help="parallel runs, one ngspice thread each")
+    parser.add_argument("--timeout", type=float, default=2400, help="seconds for one ngspice run")
+    return parser.parse_args()
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def period_levels(time, clock, pins, vdd):
+    """Rising CLK edges and the spread code that holds over each period,
+    read from the pins at the period's middle."""
+    edges = measure.rising_edges(time, clock, vdd / 2)
+    if len(edges) < 2:
+        raise measure.MeasureError("fewer than two rising clock edges")
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    levels = np.zeros(len(middles), dtype=int)
+    for bit, pin in enumerate(pins):
+        high = np.interp(middles, time, pin) > vdd / 2
+        levels += high.astype(int) << bit
+    return edges, levels
+
+
+def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
+    """Depth at both ends of the last whole triangular sweep before the mode
+    turns off, and the sweep's mean frequency against the mode-off clock
+    that follows it.
+
+    The measured sweep must follow another whole sweep, because the first
+    switching of a unit after power-up also moves the charge that its
+    floating plate took at the operating point. Depths are in % of the
+    mode-off frequency, positive when each end moves the clock the right way
+    (fewer units faster, more units slower).
+    """
+    edges = np.asarray(edges, dtype=float)
+    levels = np.asarray(levels, dtype=int)
+    if len(edges) != len(levels) + 1:
+        raise measure.MeasureError(f"{len(edges)} edges for {len(levels)} periods")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("clock edges are not rising in time")
+    periods = np.diff(edges)
+    expected = np.array(spectrum.triangle(amplitude), dtype=int)
+    count = len(expected)
+
+    found = [index for index in range(2 * count, len(levels) - off_count + 1)
+             if np.all(levels[index:index + off_count] == centre)
+             and np.array_equal(levels[index - count:index], expected)
+             and np.array_equal(levels[index - 2 * count:index - count], expected)]
+    if not found:
+        raise measure.MeasureError(f"no two whole triangular sweeps of amplitude {amplitude} followed by "
+                                   f"{off_count} periods at the centre")
+    off = found[0]
+    begin = off - count
+    period_off = float(np.mean(periods[off:off + off_count]))
+
+    sweep_periods = periods[begin:off]
+    fast = sweep_periods[list(expected).index(centre - amplitude)]
+    slow = sweep_periods[list(expected).index(centre + amplitude)]
+    return {"freq_off_hz":    1.0 / period_off,
+            "depth_fast_pct": 100.0 * (period_off / fast - 1.0),
+            "depth_slow_pct": 100.0 * (1.0 - period_off / slow),
+            "mean_error_pct": 100.0 * (period_off * count / float(np.sum(sweep_periods)) - 1.0)}
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def record(amplitude, period):
+    """Time at which the mode turns off, after the first sweep at the
+    longest period, and the stop time: the sweep then running, at up to 4%
+    slower, the mode-off periods and a few spare periods."""
+    sweep = 4 * amplitude * period * 1.04
+    t_off = SETTLE + sweep + SPARE * period
+    return t_off, t_off + sweep + (OFF_COUNT + SPARE) * period
+
+
+def deck(bench, coarse, code, t_off, t_stop, step):
+    lines = [f"* weyro spread co-simulation, range {coarse} code {code}",
+             ".include header.spice",
+             f".include {bench.netlist}"]
+    if bench.cells:
+        lines.append(f".include {bench.cells}")
+    lines += [f".include {bench.top}",
+              "",
+              f".param code={code}",
+              f".param coarse={coarse}",
+              f".param t_off={t_off:.6e}",
+              "vsupply vdd 0 {vdd}",
+              "vbench vddb 0 {vdd}",
+              ".options method=gear",
+              ".ic v(xdut.ramp)=0.2",
+              f'.model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR}"] delay=0.1n',
+              f".include {BODY}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "save v(clk) v(spread0) v(spread1) v(spread2) v(spread3) v(spread4)",
+              f"tran {step:g} {t_stop:.6e} 0 {step:g}",
+              "wrdata spread.txt v(clk) v(spread0) v(spread1) v(spread2) v(spread3) v(spread4)",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def run_point(bench, options, coarse, code, period, temp, vdd):
+    amplitude, _ = spectrum.amplitude_dwell(coarse, code)
+    t_off, t_stop = record(amplitude, period)
+    run = bench.folder / f"range{coarse}_code{code:02d}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(conditioned_header(bench.header, temp, vdd))
+    (run / "spread.spice").write_text(deck(bench, coarse, code, t_off, t_stop, options.step))
+    waveform = run / "spread.txt"
+    waveform.unlink(missing_ok=True)
+
+    run_ngspice(run, "spread.spice", options.timeout)
+    try:
+        time, (clock, *pins) = measure.read_wrdata(waveform, count=1 + BITS)
+        edges, levels = period_levels(time, clock, pins, vdd)
+        figures = sweep_figures(edges, levels, amplitude)
+    except measure.MeasureError as error:
+        raise BenchError(f"{run.name}: {error}") from None
+    print(f"{run.name}: A = {amplitude}, off {figures['freq_off_hz'] / 1e6:.5f} MHz, ends "
+          f"{figures['depth_fast_pct']:+.3f} % and {-figures['depth_slow_pct']:+.3f} %, sweep mean "
+          f"{figures['mean_error_pct']:+.4f} %", file=sys.stderr)
+    return figures
+
+
+def main():
+    options = arguments()
+    if not MODULATOR.is_file():
+        raise BenchError(f"{MODULATOR}: no such file; make rtl builds it")
+    if not BODY.is_file():
+        raise BenchError(f"{BODY}: no such file")
+    options.harness = str(BODY)
+    bench = Bench(options)
+    temp = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(run_point, bench, options, coarse, code, period, temp, vdd)
+                   for coarse, code, period in POINTS]
+        results = [future.result() for future in futures]
+
+    for figures in results:
+        print(f"depth_pct = {figures['depth_fast_pct']:.4f}")
+        print(f"depth_pct = {figures['depth_slow_pct']:.4f}")
+    for figures in results:
+        print(f"mean_error_pct = {figures['mean_error_pct']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, NetlistError, measure.MeasureError, spectrum.SpectrumError, OSError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        sys.exit(1)
