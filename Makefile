@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/weyro.toml
 CORNER  ?= tt
 
-.PHONY: all deps rtl osc test trim-rate logic flow model jitter datasheet review crossings signoff pending check clean
+.PHONY: all deps rtl osc test trim-rate logic flow model jitter spread datasheet review crossings signoff pending check clean
 
 all: rtl
 
@@ -60,6 +60,9 @@ model: layout
 
 jitter: layout
 	signoff sim $(CONFIG) jitter --corner $(CORNER)
+
+spread: rtl layout
+	signoff sim $(CONFIG) spread --corner $(CORNER)
 
 # datasheet plots from the last sign-off run of the models configuration
 datasheet:

@@ -29,14 +29,17 @@ comparators set and reset a NAND latch, and an inverter chain drives CLK.
 Each comparator takes its tail current from its own PTAT core, which holds
 its delay over temperature.
 
-The timing capacitor is a drawn MIM array (the core). It holds four 11.40 um
-timing plates, a 6-bit binary bank of 2.40 um units (13.0 fF at typical) and
-two coarse capacitors, BC0 and BC1, of 60 units each. Every bank bit and
-each coarse capacitor has an nfet_01v8 switch to VSS of 0.42 um a unit, whose
-gate is fed through a res_high_po resistor. The coarse capacitors select one
-of three overlapping trim ranges, and TRIM[5:0] selects the code within it.
-A separate digital block, ``trim_search``, finds the range and code in
-production by counting oscillator cycles against the tester's 1 MHz clock.
+The timing capacitor is a drawn MIM array (the core). It holds four 9.64 um
+timing plates, a 6-bit binary bank of 2.40 um units (13.0 fF at typical), two
+coarse capacitors, BC0 and BC1, of 62 units each, and a 5-bit spread bank of
+31 units. Every bank bit, each coarse capacitor and every spread bit has an
+nfet_01v8 switch to VSS of 0.42 um a unit, whose gate is fed through a
+res_high_po resistor. The coarse capacitors select one of three overlapping
+trim ranges, and TRIM[5:0] selects the code within it. A separate digital
+block, ``weyro_ctrl``, finds the range and code in production by counting
+oscillator cycles against the tester's 1 MHz clock (``trim_search``), and in
+spread-spectrum mode sweeps the spread code around its centre (``spread``,
+section 10).
 
 Every figure in this datasheet comes from one run of ``signoff run
 signoff/weyro.toml`` on the committed sources, unless its section names
@@ -62,6 +65,8 @@ TRIM0..5   input     fine trim code TRIM[5:0], 1.8 V CMOS, static in use,
                      0 = fastest code of the range
 COARSE0    input     range select COARSE[0], 1.8 V CMOS, static in use
 COARSE1    input     range select COARSE[1], 1.8 V CMOS, static in use
+SPREAD0..4 input     spread code SPREAD[4:0], 1.8 V CMOS, changed only on
+                     CLK rises, 16 (the centre) when the mode is off
 CLK        output    4 MHz clock, rail to rail
 ========== ========= ====================================================
 
@@ -79,7 +84,8 @@ COARSE[1:0] Range  Capacitance switched in
 Code 10 is not used. It would switch in BC1 alone, which is a valid capacitor
 setting but not one that the search or the rows cover.
 
-The trim search block has the following ports.
+The digital block ``weyro_ctrl`` holds the trim search (``trim_search``) and
+the spread modulator (``spread``), and has the following ports.
 
 =========== ========= ===================================================
 Port        Direction Function
@@ -88,8 +94,11 @@ REF_CLK     input     tester clock, 1 MHz
 OSC_CLK     input     the macro's CLK
 RST_N       input     asynchronous reset, active low
 START       input     a rising edge starts a search
+MODE[1:0]   input     spread mode: 00 off, 01 triangular, 10 pseudo-random
+                      (11 reads as off), any clock domain
 COARSE[1:0] output    range select, to COARSE1 and COARSE0 of the macro
 TRIM[5:0]   output    trim code, to TRIM5 to TRIM0 of the macro
+SPREAD[4:0] output    spread code, to SPREAD4 to SPREAD0 of the macro
 DONE        output    high when the search has finished and the code is held
 =========== ========= ===================================================
 
@@ -228,7 +237,7 @@ Range 2 code 63, worst pairing, less 3σ         at least 2%  2.15%     met
 --------------------
 
 Code 0 has every bank switch off and is the fastest code of its range. Every
-range shares the one 63-unit bank, and ranges 1 and 2 add 60 and 120 units of
+range shares the one 63-unit bank, and ranges 1 and 2 add 62 and 124 units of
 coarse capacitance. The period therefore grows nearly linearly with the
 number of units switched in, from range 0 code 0 to range 2 code 63. Each
 coarse capacitor is a few units smaller than the bank, so that code 0 of
@@ -602,7 +611,84 @@ corner (0 us).
    ramp, tt, range 0 code 32, extracted core (startup bench of ``signoff
    run``).
 
-10. Layout
+10. Spread-spectrum mode
+========================
+
+In spread-spectrum mode the clock is swept around its trimmed frequency by
+stepping a spread bank of the core's own units on RAMP. The bank holds 31
+units in five binary bits, SPREAD[4:0], each with a switch and gate resistor
+like the trim bank's. With the mode off the code rests at its centre, 16, so
+the trimmed frequency is the centre of the sweep, and the trim search holds
+the code there while it runs. The period is linear in the units switched in,
+so a sweep that holds every level equally long and is symmetric about the
+centre has the centre's mean period.
+
+10.1 Profiles
+-------------
+
+The modulator ``spread`` in ``weyro_ctrl`` drives SPREAD[4:0]. Each level is
+held for D cycles of OSC_CLK and changes only on an OSC_CLK rise, at the
+bottom of the ramp, where an off unit's floating plate sits near VSS. The
+profiles are listed below, with A the amplitude in levels.
+
+=============== ==============================================================
+MODE[1:0]       Profile
+=============== ==============================================================
+00 (and 11)     off, code 16
+01              triangular: 17, 18 ... 16 + A, 16 + A - 1 ... 16 - A,
+                16 - A + 1 ... 16, 4A levels a sweep, each end once
+10              pseudo-random: the 31 states s of a 5-bit maximal-length
+                sequence (x^5 + x^3 + 1) from the state after 16 to 16, each
+                mapped to 16 + round(A·(s - 16)/15), halves away from zero
+=============== ==============================================================
+
+The pseudo-random map is odd about the centre, so its 31 levels also average
+exactly 16 for any A. A new MODE, and a new amplitude after a trim, is taken
+only when a sweep ends at the centre, so every sweep is whole and symmetric.
+A change between off and triangular steps by one level. The pseudo-random
+profile steps between the mapped levels of consecutive states, up to 2A
+levels, and its first level after the centre is 16 - A. MODE passes a
+two-flop synchroniser. While a search runs, the code walks back to 16 by one
+level a cycle and stays there, and a fresh sweep starts when the search ends.
+Under reset the code is set to 16 on every OSC_CLK rise.
+
+10.2 Amplitude and modulation rate
+----------------------------------
+
+A unit's share of the period falls along each range and from range 0 to
+range 2, so A is taken from the range and TRIM[5:4], and D = 105 // A, which
+keeps a triangular sweep near 420 cycles (about 10 kHz at 4 MHz), above the
+9 kHz resolution bandwidth of the measuring receivers below 30 MHz. The table
+gives A, D and the triangular sweep's rate at 4.000 MHz.
+
+========= ============ ============ ============ ============
+Range     TRIM 0 to 15 TRIM 16-31   TRIM 32-47   TRIM 48-63
+========= ============ ============ ============ ============
+0         6, 17, 9.8   7, 15, 9.5   7, 15, 9.5   8, 13, 9.6
+1         8, 13, 9.6   9, 11, 10.1  9, 11, 10.1  10, 10, 10.0
+2         10, 10, 10.0 11, 9, 10.1  11, 9, 10.1  12, 8, 10.4
+========= ============ ============ ============ ============
+
+Each entry reads A, D and the rate in kHz. The pseudo-random sweep lasts
+31·D cycles.
+
+10.3 Depth and mean
+-------------------
+
+DEPTH_TABLE
+
+10.4 Spectrum
+-------------
+
+SPECTRUM_TEXT
+
+.. figure:: spread_spectrum.png
+
+   Figure 5. Analyser reading around the fundamental (9 kHz resolution
+   bandwidth) and the 25th harmonic (120 kHz) of the mode-off clock and of
+   both profiles, trimmed die at tt, model (model bench of ``signoff run``).
+
+11. Layout
 ==========
 
 The core is drawn by ``layout/core.py`` (klayout.db) and measures 71.8 um by
@@ -622,7 +708,7 @@ LVS (187 devices and 10 ports), and rises in capacitance at every code of the
 three ranges at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``:
 SIGNOFF PASS). The switches and all other blocks are not drawn yet.
 
-11. Unmet items
+12. Unmet items
 ===============
 
 The following items are not met. Each is listed in the pending list, which

@@ -705,3 +705,20 @@ the fast end kept the longer delay of a slower ramp. The same held at the
 slow end of range 2 code 63. The equation now carries the end segments of
 the delay and kick tables on beyond the runs, and the model reads +3.34% and
 -3.14% there (model bench, ``signoff sim``, tt).
+
+49. Peak reduction of the pseudo-random profile
+===============================================
+
+The model bench reads 6.6 to 11.5 dB of peak reduction at the fundamental
+for the pseudo-random profile over the check codes of the three corners,
+against 10.4 to 11.6 dB for the triangle (model bench, ``signoff sim``,
+extracted core). Its sweep of 31 levels at D = 105 // A cycles repeats at 13
+to 16 kHz, so the analyser resolves its lines, and the odd map spaces the
+levels unevenly (several states share a level at small A), so some lines
+keep more power than the triangle's. Other dwells were tried on the model's
+equation with a period linear in the level (tools/spectrum.py): at A = 12
+and 0.238% a level, D = 8, 10, 12, 13, 14 and 16 give 6.6, 8.4, 7.1, 7.9,
+9.8 and 9.9 dB, and at A = 6 and 0.449% a level 5.8 to 10.4 dB, with no dwell
+above 10 dB at both. The triangle meets its own row, and the pseudo-random
+figure stays printed as a missed stretch figure. A longer sequence would
+spread it further, at the cost of a wider state register and map.

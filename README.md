@@ -14,11 +14,15 @@ legs, whose resistor mix cancels their first-order temperature coefficient.
 Two continuous-time comparators, biased from their own PTAT cores so that
 their delay holds over temperature, set and reset a NAND latch, and an
 inverter chain drives CLK. The timing capacitor is a drawn MIM array: four
-11.40 um plates, a 6-bit binary bank of 2.40 um units and two coarse
-capacitors of 60 bank units each. COARSE[1:0] (pins COARSE0 and COARSE1) is a
-thermometer code that selects one of three overlapping trim ranges: 00 is
-range 0 (fastest), 01 range 1 and 11 range 2 (slowest). TRIM[5:0] selects the
-code within the range, and `trim_search` finds both in production.
+9.64 um plates, a 6-bit binary bank of 2.40 um units, two coarse capacitors
+of 62 bank units each and a 5-bit spread bank of the same units.
+COARSE[1:0] (pins COARSE0 and COARSE1) is a thermometer code that selects one
+of three overlapping trim ranges: 00 is range 0 (fastest), 01 range 1 and 11
+range 2 (slowest). TRIM[5:0] selects the code within the range, and
+`trim_search` finds both in production. SPREAD[4:0] rests at its centre, 16,
+and in spread-spectrum mode `spread` sweeps it by about 3% either side
+with a triangular or pseudo-random profile. Both sit in the digital block
+`weyro_ctrl`.
 
 ```
 VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN--> latch
@@ -27,7 +31,7 @@ VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN-
                           |                           |                              |
                         RAMP ------------------------+                           DN  v
                           |                                                     clkbuf --> CLK
-                        core (drawn) <--B0..B5, BC0, BC1-- switches <-- TRIM[5:0], COARSE[1:0]
+                        core (drawn) <--B0..B5, BC0, BC1, S0..S4-- switches <-- TRIM[5:0], COARSE[1:0], SPREAD[4:0]
 ```
 
 ## Results
@@ -117,9 +121,11 @@ and the pending list):
     make check
 
 `make model`, `make jitter`, `make logic` and `make flow` run the
-error-and-noise model against the transistors, the jitter estimate, the trim
-search's bench and reset test, and the OpenROAD flow on their own (the first
-two at `CORNER`, tt by default). `make datasheet` redraws the datasheet's
+error-and-noise model against the transistors, the jitter estimate, the
+benches and reset test of `weyro_ctrl`, and the OpenROAD flow on
+`weyro_ctrl` on their own (the first two at `CORNER`, tt by default).
+`make spread` runs the spread modulator in co-simulation with the whole
+circuit at `CORNER`. `make datasheet` redraws the datasheet's
 plots from the last `signoff run signoff/weyro.toml`.
 
 `make review` runs the design review's own checks outside CI: the comparator
@@ -141,9 +147,9 @@ layout-picture` redraws `doc/core_layout.png`.
 |---|---|
 | cells | one SPICE subcircuit a block, and the top cell `weyro` |
 | benches | ngspice decks, and `harness.inc` around the whole circuit |
-| rtl | the trim search (`trim_search`) and its co-simulation wrapper |
-| flow | the OpenROAD flow's configuration and constraints for `trim_search` |
-| tools | measurement code, the trimmed and model benches, the model's equation, logic and flow scripts, plots |
+| rtl | `weyro_ctrl` with the trim search (`trim_search`) and the spread modulator (`spread`), and their co-simulation wrappers |
+| flow | the OpenROAD flow's configuration and constraints for `weyro_ctrl` |
+| tools | measurement code, the trimmed, model and spread benches, the model's equation and spectrum, logic and flow scripts, plots |
 | layout | the klayout.db script that draws the core, and its picture |
 | tests | pytest tests, Icarus benches, test inputs and planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
