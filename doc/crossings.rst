@@ -12,9 +12,9 @@ die can sit at any pairing of process and passives, because the two come from
 separate steps, and it carries its own mismatch. The figures below come from
 one run of ``make crossings`` with ``CROSSINGS_JOBS=7`` (tools/crossings.py
 through tools/pairing_run.py, 139 runs, none failed) on the design with
-11.40 um plates, the narrow clamp of cmp_high and 9.55/10 ramp units. The
-core is simulated from its extraction (``signoff extract``) and every other
-block from its schematic. The run takes about 55 minutes on 7 cores and is
+the spread bank in the core, its code at the centre, 9.64 um plates and
+coarse capacitors of 62 units. The core is simulated from its extraction (``signoff extract``) and every other
+block from its schematic. The run takes about 42 minutes on 7 cores and is
 not part of CI. The range and overlap figures at the six pairings of tt, ss
 and ff are also a CI figure, through the pairing bench of ``signoff run``.
 
@@ -39,44 +39,44 @@ at code 0 of the fastest range and code 63 of the slowest.
      - 0.32
      - 44.9, 70.4
      - 16.3, +0.16
-     - -0.09, +0.27
-     - 4.52, 72.8
+     - -0.09, +0.22
+     - 4.55, 72.8
    * - ff, nominal, 125 C, 1.62 V
      - 0.16
      - 38.3, 69.3
      - 18.6, -0.11
      - -0.30, +0.28
-     - 4.29, 77.5
+     - 4.32, 77.5
    * - ss, low, 27 C, 1.8 V
      - 0.33
      - 44.9, 64.5
      - 15.0, +0.30
      - -0.25, +0.30
-     - 5.98, 93.7
+     - 6.03, 93.7
    * - ff, high, 27 C, 1.8 V
      - 0.24
      - 42.8, 71.3
      - 19.8, +0.18
      - -0.11, +0.20
-     - 3.55, 65.1
+     - 3.56, 65.1
    * - ss, low, -40 C, 1.62 V
      - 0.32
      - 44.9, 68.1
      - 15.0, +0.12
-     - -0.14, +0.21
-     - 5.88, 85.8
+     - -0.13, +0.28
+     - 5.93, 85.9
    * - ff, high, 125 C, 1.62 V
      - 0.17
      - 38.8, 71.6
      - 20.1, -0.13
      - -0.22, +0.22
-     - 3.53, 67.8
+     - 3.55, 67.8
 
 Every block keeps working at every crossing. The loop gain at ff and 125 C
 with 1.62 V (38.3 and 38.8 dB) misses the own row of 40 dB as it does at
 ff_hot, and is listed with it in the pending list. The supply current with low
 passives is above the 90 uA of the specification, which is stated at typical
-only (94.8 uA at ss with passives low, 27 C).
+only (93.7 uA at ss with passives low, 27 C).
 
 2. Range at the ten pairings
 ============================
@@ -94,51 +94,52 @@ run as ss with passives high and ff with passives low. Each overlap is code
      - Range 2 code 63 (MHz), margin (%)
      - Overlap 0 to 1, 1 to 2 (%)
    * - tt, high
-     - 4.387, 9.68
-     - 2.079, 48.02
-     - 1.31, 1.14
+     - 4.399, 9.98
+     - 2.064, 48.39
+     - 0.48, 0.46
    * - tt, low
-     - 6.673, 66.83
-     - 3.621, 9.47
-     - 1.05, 0.99
+     - 6.724, 68.10
+     - 3.612, 9.71
+     - 0.38, 0.42
    * - ss, high
-     - 4.524, 13.11
-     - 2.150, 46.26
-     - 1.30, 1.14
+     - 4.536, 13.41
+     - 2.134, 46.65
+     - 0.46, 0.46
    * - ss, low
-     - 6.871, 71.78
-     - 3.740, 6.50
-     - 1.05, 0.99
+     - 6.921, 73.04
+     - 3.730, 6.75
+     - 0.37, 0.43
    * - ff, high
-     - 4.247, 6.18
-     - 2.010, 49.74
-     - 1.31, 1.14
+     - 4.260, 6.49
+     - 1.996, 50.10
+     - 0.48, 0.46
    * - ff, low
-     - 6.468, 61.69
-     - 3.502, 12.44
-     - 1.05, 0.99
+     - 6.518, 62.95
+     - 3.493, 12.67
+     - 0.39, 0.44
    * - sf, high
-     - 4.419, 10.48
-     - 2.085, 47.87
-     - 1.32, 1.15
+     - 4.433, 10.83
+     - 2.070, 48.24
+     - 0.48, 0.46
    * - sf, low
-     - 6.725, 68.12
-     - 3.632, 9.20
-     - 1.07, 1.01
+     - 6.780, 69.50
+     - 3.623, 9.42
+     - 0.39, 0.42
    * - fs, high
-     - 4.350, 8.75
-     - 2.071, 48.21
-     - 1.30, 1.14
+     - 4.361, 9.02
+     - 2.056, 48.59
+     - 0.47, 0.46
    * - fs, low
-     - 6.608, 65.21
-     - 3.604, 9.90
-     - 1.04, 0.98
+     - 6.655, 66.38
+     - 3.594, 10.15
+     - 0.39, 0.43
 
-The worst margins are 6.18% (range 0 code 0, ff with passives high) and 6.50%
-(range 2 code 63, ss with passives low), and the worst overlap is 0.98%. The
-sf and fs pairings lie inside the six of tt, ss and ff. Before the plates and
-ramp units of design note 43 the second margin read 4.20%, too little to
-leave 2% after three sigmas of mismatch.
+The worst margins are 6.49% (range 0 code 0, ff with passives high) and 6.75%
+(range 2 code 63, ss with passives low), and the worst overlap is 0.37% (ss
+with passives low, ranges 0 and 1). The sf and fs pairings lie inside the six
+of tt, ss and ff. The coarse capacitors of 62 units won back the reach that
+the spread bank took, at the cost of overlap, which read 0.98% before
+(design note 46).
 
 3. Trimmed bench at the ten pairings
 ====================================
@@ -162,99 +163,99 @@ against 4.000 MHz, half the bracketing gap, the drift against 27 C at -40, 0,
      - 1.62, 1.98 V (%)
    * - tt, high
      - 0, 16
-     - -0.17
-     - 0.29
-     - -0.79
-     - -0.16
-     - -0.40
-     - -1.21
-     - -0.47, +0.37
+     - +0.11
+     - 0.27
+     - -0.78
+     - -0.15
+     - -0.39
+     - -1.20
+     - -0.46, +0.38
    * - tt, low
-     - 2, 25
-     - -0.06
-     - 0.14
+     - 2, 23
+     - +0.15
+     - 0.15
      - -0.94
-     - -0.23
+     - -0.22
      - -0.21
      - -0.85
      - -0.33, +0.26
    * - ss, high
-     - 0, 21
-     - +0.22
-     - 0.28
-     - -0.78
+     - 0, 22
+     - -0.05
+     - 0.27
+     - -0.77
      - -0.16
      - -0.37
      - -1.19
      - -0.73, +0.50
    * - ss, low
-     - 2, 37
-     - -0.08
+     - 2, 35
+     - +0.12
      - 0.13
      - -1.01
      - -0.26
      - -0.14
      - -0.77
-     - -0.65, +0.40
+     - -0.67, +0.40
    * - ff, high
      - 0, 10
-     - -0.01
-     - 0.30
-     - -1.12
-     - -0.27
+     - +0.28
+     - 0.28
+     - -1.11
      - -0.25
+     - -0.26
      - -0.96
-     - -0.24, +0.27
+     - -0.23, +0.28
    * - ff, low
-     - 2, 13
-     - +0.00
-     - 0.15
+     - 2, 12
+     - -0.10
+     - 0.14
      - -1.11
      - -0.27
      - -0.15
-     - -0.71
+     - -0.72
      - -0.06, +0.16
    * - sf, high
      - 0, 17
-     - -0.07
-     - 0.27
+     - +0.25
+     - 0.28
      - -0.83
-     - -0.17
-     - -0.41
+     - -0.16
+     - -0.40
      - -1.25
-     - -0.57, +0.38
+     - -0.57, +0.40
    * - sf, low
-     - 2, 26
-     - +0.03
+     - 2, 25
+     - -0.03
      - 0.13
      - -0.97
      - -0.23
      - -0.21
      - -0.88
-     - -0.50, +0.29
+     - -0.51, +0.29
    * - fs, high
-     - 0, 14
-     - +0.18
+     - 0, 15
+     - -0.10
      - 0.27
-     - -0.73
+     - -0.74
      - -0.15
-     - -0.35
-     - -0.99
-     - -0.36, +0.36
+     - -0.36
+     - -0.98
+     - -0.37, +0.37
    * - fs, low
-     - 2, 23
-     - -0.06
+     - 2, 21
+     - +0.13
      - 0.14
-     - -0.92
-     - -0.22
+     - -0.91
+     - -0.23
      - -0.15
-     - -0.65
-     - -0.16, +0.25
+     - -0.66
+     - -0.17, +0.25
 
 The own goal holds the drift within 2.25% at each pairing. It is met, with
 the worst figure -1.25% at sf with passives high and 125 C. The drift at fs
 with passives high, which read -2.55% at 125 C before the loop delay was
-flattened, now reads -0.99%. Every trimmed error, half step and supply
+flattened, now reads -0.98%. Every trimmed error, half step and supply
 movement is within its row, the supply worst at ss with passives high
 (-0.73% at 1.62 V). The drift stretch row (1%) is missed at six of the ten
 pairings, at 125 C at tt, ss and sf with passives high and at -40 C at ff
@@ -345,69 +346,69 @@ tt, nominal passives:
      - 125 C (%)
      - 1.62, 1.98 V (%)
    * - 1
-     - 0, 52
-     - -0.11
-     - -0.98
-     - -0.22
-     - -0.28
-     - -1.02
-     - -0.47, +0.35
-   * - 2
-     - 0, 55
-     - +0.07
-     - -0.80
-     - -0.15
-     - -0.39
-     - -1.20
-     - -0.39, +0.34
-   * - 3
-     - 0, 53
-     - -0.11
-     - -0.96
-     - -0.22
-     - -0.27
-     - -0.99
-     - -0.36, +0.36
-   * - 4
-     - 0, 62
-     - -0.21
-     - -0.76
-     - -0.14
-     - -0.38
-     - -1.16
-     - -0.33, +0.26
-   * - 5
-     - 0, 61
-     - -0.10
+     - 0, 60
+     - +0.17
      - -0.57
-     - -0.07
-     - -0.53
-     - -1.41
-     - -0.35, +0.30
-   * - 6
-     - 0, 62
-     - -0.13
+     - -0.09
      - -0.49
-     - -0.06
-     - -0.52
-     - -1.38
-     - -0.39, +0.29
-   * - 7
-     - 0, 56
-     - +0.20
-     - -0.66
-     - -0.11
-     - -0.43
-     - -1.25
-     - -0.43, +0.33
-   * - 8
-     - 0, 55
-     - -0.10
-     - -0.77
+     - -1.35
+     - -0.41, +0.31
+   * - 2
+     - 0, 61
      - -0.14
-     - -0.39
-     - -1.18
-     - -0.30, +0.34
+     - -0.64
+     - -0.11
+     - -0.45
+     - -1.27
+     - -0.38, +0.30
+   * - 3
+     - 0, 60
+     - +0.16
+     - -0.74
+     - -0.14
+     - -0.41
+     - -1.21
+     - -0.34, +0.30
+   * - 4
+     - 0, 57
+     - -0.16
+     - -1.41
+     - -0.32
+     - -0.19
+     - -0.86
+     - -0.09, +0.29
+   * - 5
+     - 0, 56
+     - -0.21
+     - -1.16
+     - -0.27
+     - -0.22
+     - -0.91
+     - -0.28, +0.33
+   * - 6
+     - 0, 56
+     - +0.03
+     - -0.61
+     - -0.09
+     - -0.52
+     - -1.40
+     - -0.48, +0.37
+   * - 7
+     - 0, 61
+     - +0.11
+     - -0.76
+     - -0.16
+     - -0.33
+     - -1.07
+     - -0.30, +0.28
+   * - 8
+     - 0, 57
+     - +0.17
+     - -0.79
+     - -0.15
+     - -0.40
+     - -1.20
+     - -0.38, +0.31
 
 fs, passives high:
 
@@ -423,69 +424,69 @@ fs, passives high:
      - 125 C (%)
      - 1.62, 1.98 V (%)
    * - 1
-     - 0, 11
-     - -0.12
-     - -0.96
-     - -0.22
-     - -0.23
-     - -0.81
-     - -0.48, +0.41
-   * - 2
-     - 0, 13
+     - 0, 16
      - +0.11
-     - -0.81
-     - -0.17
-     - -0.33
-     - -0.93
-     - -0.35, +0.38
-   * - 3
-     - 0, 11
-     - +0.21
-     - -0.95
-     - -0.22
-     - -0.20
-     - -0.70
-     - -0.27, +0.39
-   * - 4
-     - 0, 17
-     - +0.07
-     - -0.75
-     - -0.15
-     - -0.30
-     - -0.89
-     - -0.34, +0.32
-   * - 5
-     - 0, 17
-     - -0.05
-     - -0.65
+     - -0.61
      - -0.11
-     - -0.44
-     - -1.14
-     - -0.32, +0.34
-   * - 6
-     - 0, 18
-     - -0.25
-     - -0.57
-     - -0.10
-     - -0.42
+     - -0.41
      - -1.10
-     - -0.39, +0.33
-   * - 7
-     - 0, 14
-     - -0.04
+     - -0.39, +0.36
+   * - 2
+     - 0, 16
+     - +0.21
      - -0.69
      - -0.13
-     - -0.34
-     - -0.99
-     - -0.42, +0.38
-   * - 8
-     - 0, 13
-     - +0.06
-     - -0.80
+     - -0.38
+     - -1.03
+     - -0.35, +0.35
+   * - 3
+     - 0, 16
+     - +0.10
+     - -0.79
      - -0.16
-     - -0.30
-     - -0.86
-     - -0.17, +0.35
+     - -0.31
+     - -0.89
+     - -0.28, +0.34
+   * - 4
+     - 0, 14
+     - -0.05
+     - -1.23
+     - -0.31
+     - -0.07
+     - -0.46
+     - +0.22, +0.30
+   * - 5
+     - 0, 13
+     - -0.01
+     - -1.09
+     - -0.27
+     - -0.13
+     - -0.58
+     - -0.14, +0.35
+   * - 6
+     - 0, 14
+     - -0.28
+     - -0.64
+     - -0.10
+     - -0.45
+     - -1.18
+     - -0.46, +0.41
+   * - 7
+     - 0, 17
+     - -0.20
+     - -0.84
+     - -0.20
+     - -0.21
+     - -0.70
+     - -0.23, +0.32
+   * - 8
+     - 0, 14
+     - +0.08
+     - -0.84
+     - -0.17
+     - -0.29
+     - -0.89
+     - -0.36, +0.36
 
 sf, passives low:
 
@@ -501,69 +502,69 @@ sf, passives low:
      - 125 C (%)
      - 1.62, 1.98 V (%)
    * - 1
-     - 2, 17
-     - +0.09
-     - -1.35
-     - -0.36
-     - +0.02
-     - -0.55
-     - -0.54, +0.32
-   * - 2
-     - 2, 23
-     - -0.01
-     - -1.08
-     - -0.27
-     - -0.16
-     - -0.81
-     - -0.50, +0.30
-   * - 3
-     - 2, 19
-     - +0.09
-     - -1.27
-     - -0.33
-     - -0.04
-     - -0.61
-     - -0.54, +0.33
-   * - 4
-     - 2, 35
-     - -0.10
-     - -1.06
-     - -0.27
-     - -0.14
-     - -0.78
-     - -0.43, +0.20
-   * - 5
-     - 2, 33
-     - -0.10
-     - -0.76
-     - -0.15
-     - -0.34
-     - -1.11
-     - -0.48, +0.27
-   * - 6
-     - 2, 34
-     - -0.04
-     - -0.74
-     - -0.15
-     - -0.30
-     - -1.02
-     - -0.47, +0.23
-   * - 7
-     - 2, 26
+     - 2, 29
      - -0.13
-     - -0.97
-     - -0.23
-     - -0.21
-     - -0.88
-     - -0.52, +0.28
-   * - 8
-     - 2, 22
-     - -0.02
-     - -1.03
-     - -0.26
-     - -0.19
      - -0.85
-     - -0.51, +0.30
+     - -0.19
+     - -0.27
+     - -0.98
+     - -0.49, +0.27
+   * - 2
+     - 2, 29
+     - -0.04
+     - -0.91
+     - -0.20
+     - -0.22
+     - -0.90
+     - -0.49, +0.27
+   * - 3
+     - 2, 29
+     - -0.12
+     - -0.98
+     - -0.24
+     - -0.20
+     - -0.87
+     - -0.48, +0.27
+   * - 4
+     - 2, 22
+     - +0.02
+     - -1.66
+     - -0.41
+     - +0.01
+     - -0.55
+     - -0.43, +0.30
+   * - 5
+     - 2, 20
+     - +0.08
+     - -1.45
+     - -0.37
+     - -0.00
+     - -0.56
+     - -0.50, +0.32
+   * - 6
+     - 2, 21
+     - -0.13
+     - -0.90
+     - -0.20
+     - -0.28
+     - -1.01
+     - -0.57, +0.34
+   * - 7
+     - 2, 30
+     - +0.10
+     - -1.02
+     - -0.26
+     - -0.13
+     - -0.73
+     - -0.44, +0.23
+   * - 8
+     - 2, 23
+     - +0.12
+     - -1.00
+     - -0.24
+     - -0.19
+     - -0.86
+     - -0.46, +0.26
 
 sf, passives high:
 
@@ -579,69 +580,69 @@ sf, passives high:
      - 125 C (%)
      - 1.62, 1.98 V (%)
    * - 1
-     - 0, 12
-     - +0.13
-     - -1.26
-     - -0.32
-     - -0.15
-     - -0.87
-     - -0.61, +0.41
+     - 0, 19
+     - +0.17
+     - -0.63
+     - -0.10
+     - -0.50
+     - -1.39
+     - -0.55, +0.37
    * - 2
-     - 0, 15
-     - +0.14
-     - -1.02
-     - -0.22
-     - -0.32
-     - -1.13
-     - -0.57, +0.41
+     - 0, 19
+     - +0.27
+     - -0.74
+     - -0.14
+     - -0.44
+     - -1.30
+     - -0.55, +0.37
    * - 3
-     - 0, 13
-     - +0.21
-     - -1.21
-     - -0.29
-     - -0.21
-     - -0.94
-     - -0.61, +0.45
-   * - 4
-     - 0, 21
-     - -0.06
-     - -0.89
-     - -0.19
-     - -0.36
-     - -1.18
-     - -0.46, +0.29
-   * - 5
-     - 0, 20
-     - +0.05
-     - -0.64
-     - -0.09
-     - -0.53
-     - -1.46
+     - 0, 19
+     - +0.13
+     - -0.90
+     - -0.18
+     - -0.38
+     - -1.22
      - -0.53, +0.36
-   * - 6
-     - 0, 21
-     - +0.01
-     - -0.52
+   * - 4
+     - 0, 16
+     - -0.28
+     - -1.75
+     - -0.46
      - -0.07
-     - -0.54
-     - -1.44
-     - -0.52, +0.33
-   * - 7
-     - 0, 17
-     - -0.27
-     - -0.77
-     - -0.15
-     - -0.42
-     - -1.26
-     - -0.58, +0.39
-   * - 8
+     - -0.79
+     - -0.49, +0.40
+   * - 5
      - 0, 15
-     - -0.09
-     - -0.98
-     - -0.21
-     - -0.35
-     - -1.18
+     - -0.08
+     - -1.58
+     - -0.37
+     - -0.13
+     - -0.84
      - -0.57, +0.41
+   * - 6
+     - 0, 15
+     - +0.22
+     - -0.76
+     - -0.14
+     - -0.47
+     - -1.38
+     - -0.64, +0.43
+   * - 7
+     - 0, 20
+     - +0.09
+     - -0.84
+     - -0.19
+     - -0.33
+     - -1.11
+     - -0.49, +0.35
+   * - 8
+     - 0, 17
+     - -0.21
+     - -1.01
+     - -0.21
+     - -0.34
+     - -1.15
+     - -0.52, +0.36
 
 ss, passives high:
 
@@ -657,76 +658,76 @@ ss, passives high:
      - 125 C (%)
      - 1.62, 1.98 V (%)
    * - 1
-     - 0, 17
-     - -0.10
-     - -1.20
-     - -0.31
-     - -0.14
-     - -0.83
-     - -0.76, +0.53
-   * - 2
-     - 0, 20
-     - +0.01
-     - -0.87
-     - -0.18
-     - -0.33
-     - -1.12
-     - -0.72, +0.51
-   * - 3
-     - 0, 18
-     - -0.22
-     - -1.01
-     - -0.24
-     - -0.22
-     - -0.94
-     - -0.76, +0.56
-   * - 4
-     - 0, 25
-     - -0.07
-     - -0.77
-     - -0.16
-     - -0.35
-     - -1.15
-     - -0.66, +0.43
-   * - 5
-     - 0, 25
-     - -0.00
-     - -0.54
-     - -0.10
-     - -0.52
-     - -1.41
-     - -0.68, +0.46
-   * - 6
-     - 0, 25
-     - +0.13
-     - -0.55
-     - -0.10
-     - -0.47
-     - -1.32
-     - -0.69, +0.46
-   * - 7
-     - 0, 21
+     - 0, 23
+     - +0.26
+     - -0.67
      - -0.12
-     - -0.78
-     - -0.17
-     - -0.35
-     - -1.16
-     - -0.73, +0.50
-   * - 8
+     - -0.43
+     - -1.27
+     - -0.71, +0.49
+   * - 2
+     - 0, 24
+     - -0.11
+     - -0.72
+     - -0.14
+     - -0.41
+     - -1.22
+     - -0.73, +0.47
+   * - 3
+     - 0, 24
+     - -0.16
+     - -0.73
+     - -0.14
+     - -0.39
+     - -1.21
+     - -0.71, +0.49
+   * - 4
+     - 0, 21
+     - -0.05
+     - -1.07
+     - -0.25
+     - -0.24
+     - -0.98
+     - -0.65, +0.52
+   * - 5
      - 0, 20
-     - -0.19
-     - -0.81
+     - -0.27
+     - -1.10
+     - -0.27
+     - -0.21
+     - -0.92
+     - -0.73, +0.53
+   * - 6
+     - 0, 20
+     - +0.08
+     - -0.75
+     - -0.14
+     - -0.42
+     - -1.27
+     - -0.77, +0.54
+   * - 7
+     - 0, 24
+     - +0.11
+     - -0.80
      - -0.18
-     - -0.37
-     - -1.17
-     - -0.72, +0.51
+     - -0.31
+     - -1.06
+     - -0.69, +0.48
+   * - 8
+     - 0, 21
+     - +0.18
+     - -0.78
+     - -0.16
+     - -0.38
+     - -1.19
+     - -0.70, +0.48
 
 Every sample holds the drift within 3% and the supply within 1%, the own
-goals of the mismatch runs. The worst drift is -1.46% (sf with passives high,
-seed 5, 125 C) and the worst supply movement -0.76% (ss with passives high,
-seed 3, 1.62 V). At fs with passives high the eight samples read -0.70% to
--1.14% at 125 C, against -1.91% to -4.31% before the loop delay was
-flattened, and at sf with passives low the supply moves by at most -0.54%,
+goals of the mismatch runs. The worst drift is -1.75% (sf with passives high,
+seed 4, -40 C) and the worst supply movement -0.77% (ss with passives high,
+seed 6, 1.62 V). At fs with passives high the eight samples read -0.46% to
+-1.18% at 125 C, against -1.91% to -4.31% before the loop delay was
+flattened, and at sf with passives low the supply moves by at most -0.57%,
 against -1.30% before.
 
 6. Head models at sf with passives high
@@ -750,23 +751,23 @@ table gives the drift against 27 C.
    * - kit
      - 0, 17
      - -0.83
-     - -0.17
-     - -0.41
+     - -0.16
+     - -0.40
      - -1.25
    * - body
      - 0, 17
-     - -0.21
-     - +0.11
+     - -0.20
+     - +0.12
      - -1.13
-     - -2.56
+     - -2.55
    * - commented
      - 0, 17
-     - -2.70
+     - -2.69
      - -0.66
      - -0.65
      - -2.65
 
-Each model holds the drift within 3%, the worst at -2.70% with the commented
+Each model holds the drift within 3%, the worst at -2.69% with the commented
 heads at -40 C. The figures at tt are in the datasheet, section 6.4.
 
 7. Loop delay under mismatch
@@ -786,34 +787,35 @@ worst pairing.
      - Over temperature (ns)
      - Over supply (ns)
    * - 1
-     - +2.22
-     - +0.86
+     - +2.45
+     - +0.88
    * - 2
-     - +2.18
-     - +0.99
+     - +2.27
+     - +0.90
    * - 3
-     - +1.89
-     - +1.25
+     - +1.83
+     - +0.97
    * - 4
-     - +1.65
-     - +0.70
+     - +2.95
+     - +1.31
    * - 5
-     - +2.18
-     - +0.95
+     - +1.69
+     - +1.19
    * - 6
-     - +2.22
-     - +0.83
+     - +3.07
+     - +1.09
    * - 7
-     - +2.30
-     - +0.93
+     - +1.77
+     - +0.84
    * - 8
-     - +2.20
-     - +1.17
+     - +1.73
+     - +0.84
 
 Every sample misses the own goals of 1 ns over temperature and 0.5 ns over
 supply, by about as much as the nominal die (datasheet, section 6.5). The
-spread between samples is 0.65 ns over temperature and 0.54 ns over supply,
-so most of the miss is systematic rather than mismatch. Both rows are listed in the pending
+spread between samples is 1.38 ns over temperature and 0.46 ns over supply.
+The same seeds read +1.65 to +2.30 ns over temperature with the core before
+the spread bank, and the cause of the wider spread was not broken down. Both rows are listed in the pending
 list.
 
 8. Goals
@@ -823,9 +825,9 @@ The run ends with the following goal lines.
 
 .. code-block:: text
 
-   goal drift of the nominal die within +-2.25 % (own goal): met, worst -1.253 at trimmed sf res/cap high 27 C 1.8 V, 125 C
-   goal drift of every mismatch sample within +-3 %: met, worst -1.460 at trimmed_mismatch sf res/cap high 27 C 1.8 V seed 5, 125 C
-   goal supply movement of every mismatch sample within +-1 %: met, worst -0.758 at trimmed_mismatch ss res/cap high 27 C 1.8 V seed 3, 1.62 V
-   goal loop delay of every mismatch sample within +-1 ns over temperature: missed by 8 of 8, worst +2.296 at delay_mismatch sf res/cap high 27 C 1.8 V seed 7
-   goal loop delay of every mismatch sample within +-0.5 ns over supply: missed by 8 of 8, worst +1.248 at delay_mismatch sf res/cap high 27 C 1.8 V seed 3
+   goal drift of the nominal die within +-2.25 % (own goal): met, worst -1.251 at trimmed sf res/cap high 27 C 1.8 V, 125 C
+   goal drift of every mismatch sample within +-3 %: met, worst -1.750 at trimmed_mismatch sf res/cap high 27 C 1.8 V seed 4, -40 C
+   goal supply movement of every mismatch sample within +-1 %: met, worst -0.773 at trimmed_mismatch ss res/cap high 27 C 1.8 V seed 6, 1.62 V
+   goal loop delay of every mismatch sample within +-1 ns over temperature: missed by 8 of 8, worst +3.067 at delay_mismatch sf res/cap high 27 C 1.8 V seed 6
+   goal loop delay of every mismatch sample within +-0.5 ns over supply: missed by 8 of 8, worst +1.307 at delay_mismatch sf res/cap high 27 C 1.8 V seed 4
    139 runs, 0 failed

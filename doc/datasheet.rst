@@ -675,12 +675,76 @@ Each entry reads A, D and the rate in kHz. The pseudo-random sweep lasts
 10.3 Depth and mean
 -------------------
 
-DEPTH_TABLE
+The depth is the frequency at each end of the sweep against the mode-off
+frequency. The following table gives it from the model at codes 0, 31, 32
+and 63 of every range (24 values at each corner), and from the
+co-simulation of ``spread`` in Icarus with the whole circuit at code 0 of
+range 0 and code 63 of range 2, one level a period over one triangular
+sweep (model and spread benches of ``signoff run``, extracted core).
+
+=========== ====================== ====================== ==================
+Corner      Model, ends (%)        Co-simulation, ends    Co-simulation,
+                                   (%)                    sweep mean (%)
+=========== ====================== ====================== ==================
+tt          +3.07 to +3.35,        +3.35 and -3.13,       +0.005, +0.001
+            -3.07 to -3.35         +3.27 and -3.07
+ss_cold     +3.27 to +3.81,        +3.82 and -3.55,       +0.005, +0.002
+            -3.27 to -3.81         +3.48 and -3.26
+ff_hot      +2.68 to +3.01,        +2.84 and -2.68,       +0.008, +0.005
+            -2.68 to -3.01         +3.00 and -2.83
+=========== ====================== ====================== ==================
+
+Every end lies within the own rows of 2.5 to 4%, and every sweep's mean
+frequency within 0.01% of the mode-off frequency (row 0.1%). The fast end
+reads more than the slow one, because the period is linear in the units. The
+co-simulation runs the triangle from reset and measures the second whole
+sweep, since the first switching of a unit after power-up also moves the
+charge that its floating plate took at the operating point (design note 47).
 
 10.4 Spectrum
 -------------
 
-SPECTRUM_TEXT
+The model computes CLK's edge times over 20 whole sweeps at the production
+dwell and reads the spectrum as a swept analyser with a Gaussian resolution
+filter, 9 kHz wide at 6 dB around the fundamental and 120 kHz around the
+25th harmonic, summing the power of the lines in the filter (an
+average-power reading; a peak or quasi-peak detector reads differently). The
+peak reduction is the mode-off clock's reading over the spread clock's
+highest. The table gives it over the check codes of every range.
+
+=========== =============== =============== =============== ===============
+Corner      Triangular,     Pseudo-random,  Triangular,     Pseudo-random,
+            fundamental     fundamental     25th harmonic   25th harmonic
+            (dB)            (dB)            (dB)            (dB)
+=========== =============== =============== =============== ===============
+tt          10.89 to 11.23  7.07 to 11.17   14.71 to 16.59  14.52 to 16.41
+ss_cold     10.61 to 11.64  6.86 to 11.51   14.89 to 15.88  14.06 to 15.95
+ff_hot      10.38 to 10.61  7.12 to 10.24   15.34 to 16.53  15.05 to 17.31
+=========== =============== =============== =============== ===============
+
+The triangular profile meets its own row of 10 dB at every check code and
+corner. The pseudo-random profile misses it at most codes and is listed as a
+missed stretch figure (design note 49). At the 25th harmonic each level is
+wider than the 120 kHz filter, and both profiles read 14 to 17 dB.
+
+The dwell constant SWEEP was chosen on the same equation with a period linear
+in the level, at the smallest unit share of range 0 (A = 6, 0.449% a level,
+ff_hot) and of range 2 (A = 12, 0.238% a level). The following table gives the
+triangle's reduction at the fundamental and its rate at 4.000 MHz
+(``python3 tools/spectrum.py``, model).
+
+========= ====================== ====================== =================
+SWEEP     A = 6, 0.449% a level  A = 12, 0.238% a level Rate (kHz)
+========= ====================== ====================== =================
+60        8.38 dB                8.23 dB                16.7
+80        9.01 dB                9.18 dB                12.8 to 13.9
+105       10.43 dB               10.40 dB               9.8 to 10.4
+130       11.35 dB               11.56 dB               7.9 to 8.3
+========= ====================== ====================== =================
+
+SWEEP = 105 is the largest value that keeps every amplitude's sweep rate
+above the 9 kHz resolution bandwidth. Figure 5 shows the reading at the die
+that the search trims at tt.
 
 .. figure:: spread_spectrum.png
 

@@ -709,11 +709,11 @@ the delay and kick tables on beyond the runs, and the model reads +3.34% and
 49. Peak reduction of the pseudo-random profile
 ===============================================
 
-The model bench reads 6.6 to 11.5 dB of peak reduction at the fundamental
+The model bench reads 6.9 to 11.5 dB of peak reduction at the fundamental
 for the pseudo-random profile over the check codes of the three corners,
-against 10.4 to 11.6 dB for the triangle (model bench, ``signoff sim``,
-extracted core). Its sweep of 31 levels at D = 105 // A cycles repeats at 13
-to 16 kHz, so the analyser resolves its lines, and the odd map spaces the
+against 10.4 to 11.6 dB for the triangle (model bench, ``signoff run``,
+extracted core). Its sweep of 31 levels at D = 105 // A cycles repeats at 7.6
+to 16 kHz at 4 MHz, so the analyser resolves most of its lines, and the odd map spaces the
 levels unevenly (several states share a level at small A), so some lines
 keep more power than the triangle's. Other dwells were tried on the model's
 equation with a period linear in the level (tools/spectrum.py): at A = 12
@@ -722,3 +722,20 @@ and 0.238% a level, D = 8, 10, 12, 13, 14 and 16 give 6.6, 8.4, 7.1, 7.9,
 above 10 dB at both. The triangle meets its own row, and the pseudo-random
 figure stays printed as a missed stretch figure. A longer sequence would
 spread it further, at the cost of a wider state register and map.
+
+50. Double clock edges in the co-simulation
+===========================================
+
+The spread bench failed at ff_hot: range 0 code 0 read the levels 17, 18,
+20, 21, 21 at the start of its first sweep, and range 2 code 63 turned back
+at level 11 near the end of its second, although CLK's edges were clean and
+the modulator's RTL steps one level an edge in Icarus alone. ngspice's
+adc_bridge gives an unknown while its input lies between its two
+thresholds, 2 mV apart, and whether a time point falls there depends on the
+step. A rise that passes through the unknown reaches the Verilog as 0 to X
+and X to 1, two rising edges, so the modulator stepped twice on some edges.
+The co-simulation wrappers of both ``spread`` and ``trim_search`` now hold
+each input at its last known level, and the bench reads the first sweep at
+ff_hot as a clean triangle, with ends of +2.84% and -2.68% and a mean of
++0.007% (spread bench, ``signoff sim``, extracted core). The trim search's
+co-simulation at tt still leaves the same code (``signoff sim``, cosim bench).

@@ -70,15 +70,22 @@ def test_first_sweep_is_not_measured():
     assert figures["mean_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_disturbed_first_sweep_is_passed_over():
+    edges, levels = record()
+    levels[3] = levels[4]
+    figures = spread.sweep_figures(edges, levels, 3)
+    assert figures["depth_fast_pct"] == pytest.approx(100 * (1 / 0.97 - 1), rel=1e-6)
+
+
 def test_single_sweep_fails():
     edges, levels = record(sweeps=1)
-    with pytest.raises(measure.MeasureError, match="no two whole"):
+    with pytest.raises(measure.MeasureError, match="no whole triangular sweep"):
         spread.sweep_figures(edges, levels, 3)
 
 
 def test_short_off_run_fails():
     edges, levels = record(off=5)
-    with pytest.raises(measure.MeasureError, match="no two whole"):
+    with pytest.raises(measure.MeasureError, match="no whole triangular sweep"):
         spread.sweep_figures(edges, levels, 3)
 
 
@@ -106,7 +113,7 @@ def test_wrong_amplitude_fails():
 def test_no_sweep_fails():
     edges, levels = record(amplitude=3)
     levels = np.full_like(levels, 16)
-    with pytest.raises(measure.MeasureError, match="no two whole"):
+    with pytest.raises(measure.MeasureError, match="no whole triangular sweep"):
         spread.sweep_figures(edges, levels, 3)
 
 

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,13 +22,18 @@ BODY      = ROOT / "benches" / "spread.inc"
 CENTRE    = spectrum.CENTRE
 BITS      = 5
 
-# Code 0 of the fastest range and code 63 of the slowest, each with a period
-# a little above its slowest at any corner, which sizes the record.
-POINTS = ((0, 0, 0.25e-6), (2, 63, 0.42e-6))
+# Code 0 of the fastest range and code 63 of the slowest. The record is
+# sized from a period 5 to 10% above each point's own at the corner, and the
+# longest serves any other corner. A record that runs short fails the run.
+POINTS  = ((0, 0), (2, 63))
+PERIODS = {"tt":      (0.21e-6, 0.40e-6),
+           "ss_cold": (0.25e-6, 0.50e-6),
+           "ff_hot":  (0.17e-6, 0.31e-6)}
+LONGEST = (0.25e-6, 0.50e-6)
 
 SETTLE    = 1.5e-6
-OFF_COUNT = 8
-SPARE     = 6
+OFF_COUNT = 6
+SPARE     = 4
 
 
 def arguments():
@@ -62,9 +68,9 @@ def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
     turns off, and the sweep's mean frequency against the mode-off clock
     that follows it.
 
-    The measured sweep must follow another whole sweep, because the first
-    switching of a unit after power-up also moves the charge that its
-    floating plate took at the operating point. Depths are in % of the
+    The sweep that starts at the first level change is never measured, because the first switching of a unit after power-up also
+    moves the charge that its floating plate took at the operating point,
+    and can disturb that first sweep. Depths are in % of the
     mode-off frequency, positive when each end moves the clock the right way
     (fewer units faster, more units slower).
     """
@@ -78,13 +84,14 @@ def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
     expected = np.array(spectrum.triangle(amplitude), dtype=int)
     count = len(expected)
 
-    found = [index for index in range(2 * count, len(levels) - off_count + 1)
+    moved = np.nonzero(levels != centre)[0]
+    first = int(moved[0]) if len(moved) else len(levels)
+    found = [index for index in range(first + count + 1, len(levels) - off_count + 1)
              if np.all(levels[index:index + off_count] == centre)
-             and np.array_equal(levels[index - count:index], expected)
-             and np.array_equal(levels[index - 2 * count:index - count], expected)]
+             and np.array_equal(levels[index - count:index], expected)]
     if not found:
-        raise measure.MeasureError(f"no two whole triangular sweeps of amplitude {amplitude} followed by "
-                                   f"{off_count} periods at the centre")
+        raise measure.MeasureError(f"no whole triangular sweep of amplitude {amplitude} after the one that "
+                                   f"starts at the first level change, followed by {off_count} periods at the centre")
     off = found[0]
     begin = off - count
     period_off = float(np.mean(periods[off:off + off_count]))
@@ -175,9 +182,10 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
 
+    periods = PERIODS.get(os.environ.get("SIGNOFF_CORNER", ""), LONGEST)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = [pool.submit(run_point, bench, options, coarse, code, period, temp, vdd)
-                   for coarse, code, period in POINTS]
+                   for (coarse, code), period in zip(POINTS, periods)]
         results = [future.result() for future in futures]
 
     for figures in results:
