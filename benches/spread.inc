@@ -50,7 +50,10 @@ vmode1 mode1 0 0
 vmode0 mode0 0 pwl(0 {vdd} {t_off} {vdd} {t_off + 2n} 0)
 
 * modulator
-* The vector order must match spread_cosim: MSB first in each list.
+* The vector order must match spread_cosim: MSB first in each list. The
+* bridge's two thresholds are equal, because an input between them reaches
+* the Verilog as an unknown, and a rise through 0, X and 1 would step the
+* modulator twice.
 ain    [clk rst_n mode1 mode0 coarse1 coarse0 trim5 trim4]
 +      [osc_d rst_n_d mode1_d mode0_d coarse1_d coarse0_d trim5_d trim4_d] to_logic
 amod   [osc_d rst_n_d mode1_d mode0_d coarse1_d coarse0_d trim5_d trim4_d]
@@ -58,7 +61,7 @@ amod   [osc_d rst_n_d mode1_d mode0_d coarse1_d coarse0_d trim5_d trim4_d]
 apins  [spread0_d spread1_d spread2_d spread3_d spread4_d]
 +      [drive0 drive1 drive2 drive3 drive4] to_pin
 
-.model to_logic  adc_bridge in_low={vdd/2 - 1m} in_high={vdd/2 + 1m} rise_delay=0.1n fall_delay=0.1n
+.model to_logic  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 .model to_pin    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * two kit inverters give each spread pin a real edge

@@ -734,8 +734,11 @@ adc_bridge gives an unknown while its input lies between its two
 thresholds, 2 mV apart, and whether a time point falls there depends on the
 step. A rise that passes through the unknown reaches the Verilog as 0 to X
 and X to 1, two rising edges, so the modulator stepped twice on some edges.
-The co-simulation wrappers of both ``spread`` and ``trim_search`` now hold
-each input at its last known level, and the bench reads the first sweep at
-ff_hot as a clean triangle, with ends of +2.84% and -2.68% and a mean of
-+0.007% (spread bench, ``signoff sim``, extracted core). The trim search's
-co-simulation at tt still leaves the same code (``signoff sim``, cosim bench).
+A first fix held each input of the co-simulation wrapper at its last known
+level, which left the modulator unclocked in two of six runs of the next
+clean-clone CI run (range 2 code 63 at tt and ss_cold read no level change
+at all) and was dropped. The spread bench's bridge now has equal
+thresholds at half the supply, so an input is never unknown, and the bench
+reads clean triangles at every corner (spread bench, ``signoff sim``,
+extracted core). The trim search's co-simulation keeps its bridge, because
+a double count there moves a window's count by one, inside its row.

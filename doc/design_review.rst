@@ -16,7 +16,7 @@ corner crossings (C1 to C7), and the plan's revision was checked once more
 records and by running its range, overlap and trimmed benches at the pairings
 of process and passives (L1 to L6), and the plan's change to three trim ranges
 and a spread-spectrum mode was checked by reading and hand calculation (Q1 to
-Q4). The third landing was reviewed by running its benches at the ten
+Q4, the spread rows Q2 and Q3 covered by the spread-spectrum landing). The third landing was reviewed by running its benches at the ten
 pairings of tt, ss, ff, sf and fs and with mismatch samples (M1 to M8), and
 the plan's change for a flat loop delay and drawn blocks was checked by
 reading and hand calculation (N1 to N5). M1, M2, M4, M8, N2 and N5 are
@@ -213,13 +213,13 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
    * - Q2
      - A maximal-length sequence allows only a few spread amplitudes.
      - blocks the spread depth
-     - Belongs to the spread-spectrum mode, which is not built in this landing.
-     - None yet.
+     - The pseudo-random profile maps one 5-bit sequence (x^5 + x^3 + 1) through the odd map 16 + round(A·(s - 16)/15), halves away from zero, so its 31 levels average the centre for every A from 1 to 15 (rtl/spread.sv, tools/spectrum.py).
+     - logic bench of signoff run: tb_spread checks the mean and the mapped levels of every sweep for the 12 table entries at DWELL 1 and the production dwell, 0 failures. Model bench: pseudo-random reduction 6.9 to 11.5 dB at the fundamental, a missed stretch figure (design note 49). Met for the depth; the reduction is listed as pending.
    * - Q3
      - One spread amplitude per range cannot hold the depth window.
      - risks the spread depth
-     - Belongs to the spread-spectrum mode, which is not built in this landing.
-     - None yet.
+     - The amplitude comes from the range and TRIM[5:4], 6 to 12 levels (datasheet, section 10.2), chosen from the model's unit share at the three corners.
+     - model bench of signoff run: depth 2.68% to 3.81% at codes 0, 31, 32 and 63 of every range at the three corners. spread bench (co-simulation, extracted core): 2.68% to 3.82% at code 0 of range 0 and code 63 of range 2, sweep mean within 0.01%. Met.
    * - Q4
      - The overlap deck counted 21 edges after 4 us in a 12 us run, too few for a slow range's code 63 at ff with passives high.
      - risks the overlap row

@@ -15,21 +15,11 @@ module trim_search_cosim (
     logic [1:0] coarse;
     logic       done;
 
-    // d_cosim passes an unknown while a bridge input sits between its two
-    // thresholds, and 0 to X to 1 would clock the logic twice, so each input
-    // holds its last known level.
-    logic [3:0] held = '0;
-
-    always @(inputs) begin
-        for (int index = 0; index < 4; index++)
-            if (inputs[index] === 1'b0 || inputs[index] === 1'b1) held[index] = inputs[index];
-    end
-
     trim_search #(.WINDOW(4), .TARGET(16)) search (
-        .REF_CLK (held[3]),
-        .OSC_CLK (held[2]),
-        .RST_N   (held[1]),
-        .START   (held[0]),
+        .REF_CLK (inputs[3]),
+        .OSC_CLK (inputs[2]),
+        .RST_N   (inputs[1]),
+        .START   (inputs[0]),
         .COARSE  (coarse),
         .TRIM    (trim),
         .DONE    (done),
