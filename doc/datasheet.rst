@@ -136,24 +136,24 @@ several values at a corner, the worst is given.
 ================================= ============== ========= ========= ========= =========
 Row                               Limit          tt        ss_cold   ff_hot    State
 ================================= ============== ========= ========= ========= =========
-Trimmed frequency error           within 0.5%    -0.01%    +0.19%    +0.01%    met
-Range 0 code 0 above 4 MHz        at least 2%    30.8%     13.1%     61.7%     met
-Range 2 code 63 below 4 MHz       at least 2%    33.9%     46.3%     12.4%     met
-Drift, -40 to 125 C               within 3%      -1.26%    -1.19%    -1.11%    met
-Supply, 1.62 and 1.98 V           within 1%      -0.40%    -0.74%    +0.15%    met
+Trimmed frequency error           within 0.5%    +0.12%    -0.07%    -0.10%    met
+Range 0 code 0 above 4 MHz        at least 2%    31.5%     13.4%     63.0%     met
+Range 2 code 63 below 4 MHz       at least 2%    34.2%     46.7%     12.7%     met
+Drift, -40 to 125 C               within 3%      -1.26%    -1.18%    -1.11%    met
+Supply, 1.62 and 1.98 V           within 1%      -0.40%    -0.73%    +0.15%    met
 Monotonic (model)                 1              1         1         1         met
-Largest step (model)              at most 0.8%   0.54%     0.62%     0.47%     met
+Largest step (model)              at most 0.8%   0.56%     0.62%     0.48%     met
 Supply current                    at most 90 uA  76.5 uA                       met
 OTA loop phase margin             at least 55    68.2 deg  72.5 deg  65.7 deg  met
-Frequency at range 0 code 32      3.4 to 4.6 MHz 4.458 MHz                     met
+Frequency at range 0 code 32      3.4 to 4.6 MHz 4.483 MHz                     met
 Trim search finishes (co-sim.)    1              1         1         1         met
-Error at the searched code        within 12.5%   +4.05%    +2.64%    +1.35%    met
-Start-up settling                 at most 20 us  4.4 us    8.7 us    3.0 us    met
-Model agreement                   within 0.5%    -0.10%    -0.11%    -0.11%    met
-Range 0 code 0, 8 samples         at least 2%    29.5%                         met
-Range 2 code 63, 8 samples        at least 2%    32.9%                         met
-Drift (stretch)                   within 1%      -1.26%    -1.19%    -1.11%    missed
-Period jitter (stretch, estimate) at most 100 ps 304 ps    334 ps    298 ps    missed
+Error at the searched code        within 12.5%   +2.85%    +6.56%    +2.12%    met
+Start-up settling                 at most 20 us  4.6 us    8.7 us    3.0 us    met
+Model agreement                   within 0.5%    -0.10%    -0.12%    -0.11%    met
+Range 0 code 0, 8 samples         at least 2%    30.2%                         met
+Range 2 code 63, 8 samples        at least 2%    32.8%                         met
+Drift (stretch)                   within 1%      -1.26%    -1.18%    -1.11%    missed
+Period jitter (stretch, estimate) at most 100 ps 306 ps    337 ps    299 ps    missed
 ================================= ============== ========= ========= ========= =========
 
 The supply current and the frequency at range 0 code 32 are specified at tt
@@ -171,11 +171,11 @@ The logic rows are judged once, without an analog corner.
 ================================= ================= ======================== =========
 Row                               Limit             Figure                   State
 ================================= ================= ======================== =========
-Trim search bench                 0 failures        0 of 89 cases            met
+Logic bench (search and spread)   0 failures        0                        met
 Reset test                        0 unknown outputs 0                        met
 Flow, route violations            0                 0                        met
-Flow, setup and hold, slow corner at least 0        77.56 ns, 0.320 ns       met
-Flow, setup and hold, fast corner at least 0        79.25 ns, 0.172 ns       met
+Flow, setup and hold, slow corner at least 0        77.02 ns, 0.226 ns       met
+Flow, setup and hold, fast corner at least 0        79.10 ns, 0.160 ns       met
 ================================= ================= ======================== =========
 
 4.2 Own rows
@@ -186,10 +186,10 @@ The design's own rows hold the margins that the rows above rest on.
 ================================== ============== ========= ========= ========= =========
 Own row                            Limit          tt        ss_cold   ff_hot    State
 ================================== ============== ========= ========= ========= =========
-Half the bracketing gap            at most 0.5%   0.20%     0.28%     0.15%     met
-Overlap of adjacent ranges         at least 0     1.08%     1.14%     0.99%     met
-VL at the trip, against static     within 1 mV    -0.16 mV  -0.07 mV  -0.42 mV  met
-VH at the trip, against static     within 1 mV    +0.25 mV  -0.09 mV  +0.37 mV  met
+Half the bracketing gap            at most 0.5%   0.20%     0.27%     0.14%     met
+Overlap of adjacent ranges         at least 0     0.43%     0.46%     0.38%     met
+VL at the trip, against static     within 1 mV    -0.16 mV  -0.09 mV  -0.42 mV  met
+VH at the trip, against static     within 1 mV    +0.25 mV  +0.14 mV  +0.37 mV  met
 OTA output margin, 1.62/1.98 V     at least 0.1 V 0.25 V    0.33 V    0.16 V    met
 Loop DC gain, 1.62/1.98 V          at least 40 dB 43.1 dB   45.0 dB   37.6 dB   missed
 cmp_high offset, -40 to 125 C      within 1 mV    +0.38 mV  +0.36 mV  +0.26 mV  met
@@ -211,23 +211,23 @@ of ``signoff run``). Its figures at each pairing are in section 5.2.
 ================================== ============== ========= ======================== =========
 Own row                            Limit          Figure    Worst pairing            State
 ================================== ============== ========= ======================== =========
-Range 0 code 0 above 4 MHz         at least 2%    6.18%     ff, passives high        met
-Range 2 code 63 below 4 MHz        at least 2%    6.50%     ss, passives low         met
-Overlap of adjacent ranges         at least 0     0.99%     worst pairing and pair   met
+Range 0 code 0 above 4 MHz         at least 2%    6.49%     ff, passives high        met
+Range 2 code 63 below 4 MHz        at least 2%    6.75%     ss, passives low         met
+Overlap of adjacent ranges         at least 0     0.37%     worst pairing and pair   met
 ================================== ============== ========= ======================== =========
 
-Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.38%
-and range 2 code 63 by 1.45% (sigma over mean, range bench). The goals charge
+Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.11%
+and range 2 code 63 by 1.16% (sigma over mean, range bench). The goals charge
 three of these sigmas against the worst margins. The following table gives
 the result.
 
 =============================================== ============ ========= =========
 Goal                                            Limit        Figure    State
 =============================================== ============ ========= =========
-Range 0 code 0, worst locked corner, less 3σ    at least 2%  8.94%     met
-Range 2 code 63, worst locked corner, less 3σ   at least 2%  8.08%     met
-Range 0 code 0, worst pairing, less 3σ          at least 2%  2.04%     met
-Range 2 code 63, worst pairing, less 3σ         at least 2%  2.15%     met
+Range 0 code 0, worst locked corner, less 3σ    at least 2%  10.05%    met
+Range 2 code 63, worst locked corner, less 3σ   at least 2%  9.19%     met
+Range 0 code 0, worst pairing, less 3σ          at least 2%  3.17%     met
+Range 2 code 63, worst pairing, less 3σ         at least 2%  3.28%     met
 =============================================== ============ ========= =========
 
 5. Trim
@@ -259,15 +259,15 @@ are in section 5.2.
 =========== ==================== ==================== ==========
 Corner      Overlap 0 to 1       Overlap 1 to 2       Worst
 =========== ==================== ==================== ==========
-tt          see 5.2              see 5.2              1.08%
-ss_cold     see 5.2              see 5.2              1.14%
-ff_hot      see 5.2              see 5.2              0.99%
+tt          see 5.2              see 5.2              0.43%
+ss_cold     see 5.2              see 5.2              0.46%
+ff_hot      see 5.2              see 5.2              0.38%
 =========== ==================== ==================== ==========
 
 The largest step between neighbouring codes of any range is 0.62% (model,
 ss_cold). A die therefore lies at most 0.31% from 4.000 MHz at its nearer
 code, before the count's own resolution of 0.05%. The trimmed bench reads half the
-bracketing gap as at most 0.28% on the transistors (ss_cold).
+bracketing gap as at most 0.27% on the transistors (ss_cold).
 
 5.2 Range at the six pairings
 -----------------------------
@@ -281,36 +281,38 @@ high and ff with passives low.
 ============ ================ ================= ================ ================
 Pairing      Range 0 code 0   Range 2 code 63   Overlap 0 to 1   Overlap 1 to 2
 ============ ================ ================= ================ ================
-tt, high     4.387 MHz, 9.7%  2.079 MHz, 48.0%  1.31%            1.14%
-tt, low      6.673 MHz, 66.8% 3.621 MHz, 9.5%   1.05%            0.99%
-ss, high     4.524 MHz, 13.1% 2.150 MHz, 46.3%  1.30%            1.14%
-ss, low      6.871 MHz, 71.8% 3.740 MHz, 6.5%   1.05%            0.99%
-ff, high     4.247 MHz, 6.2%  2.010 MHz, 49.7%  1.31%            1.14%
-ff, low      6.468 MHz, 61.7% 3.502 MHz, 12.4%  1.05%            0.99%
+tt, high     4.399 MHz, 10.0% 2.064 MHz, 48.4%  0.48%            0.46%
+tt, low      6.724 MHz, 68.1% 3.612 MHz, 9.7%   0.38%            0.42%
+ss, high     4.536 MHz, 13.4% 2.134 MHz, 46.7%  0.46%            0.46%
+ss, low      6.921 MHz, 73.0% 3.730 MHz, 6.8%   0.37%            0.43%
+ff, high     4.260 MHz, 6.5%  1.996 MHz, 50.1%  0.48%            0.46%
+ff, low      6.518 MHz, 63.0% 3.493 MHz, 12.7%  0.39%            0.44%
 ============ ================ ================= ================ ================
 
-The reach from range 0 code 0 to range 2 code 63 is 1 + N·s, where N = 183
-units lie between them (63 in the bank and 60 in each coarse capacitor) and s
+The reach from range 0 code 0 to range 2 code 63 is 1 + N·s, where N = 187
+units lie between them (63 in the bank and 62 in each coarse capacitor) and s
 is the period step of one unit as a share of the fastest period. The table
 gives the reach and the mean step s derived from the pairing figures above.
 
 ============ ======================== ========== ==========
 Pairing      Period, code 0 to 63     Reach      s
 ============ ======================== ========== ==========
-tt, high     227.9 to 480.9 ns        2.110      0.606%
-tt, low      149.9 to 276.2 ns        1.843      0.461%
-ss, high     221.0 to 465.2 ns        2.105      0.604%
-ss, low      145.5 to 267.4 ns        1.837      0.458%
-ff, high     235.4 to 497.4 ns        2.113      0.608%
-ff, low      154.6 to 285.5 ns        1.847      0.463%
+tt, high     227.3 to 484.4 ns        2.131      0.605%
+tt, low      148.7 to 276.9 ns        1.862      0.461%
+ss, high     220.4 to 468.6 ns        2.126      0.602%
+ss, low      144.5 to 268.1 ns        1.856      0.458%
+ff, high     234.8 to 501.0 ns        2.134      0.606%
+ff, low      153.4 to 286.3 ns        1.866      0.463%
 ============ ======================== ========== ==========
 
 The fastest code 0 is slowest at ff with passives high, where it still lies
-6.18% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
-low, where it lies 6.50% below. With three sigmas of mismatch charged, 2.04%
-and 2.15% remain (section 4.2). The sf and fs pairings lie inside these six
-(corner crossings document). The plates of 11.40 um and the ramp units of
-9.55/10 set this balance (design notes, section 43).
+6.49% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
+low, where it lies 6.75% below. With three sigmas of mismatch charged, 3.17%
+and 3.28% remain (section 4.2). The sf and fs pairings lie inside these six
+(corner crossings document). The plates of 9.64 um, the coarse capacitors of
+62 units and the ramp units of 9.55/10 set this balance (design notes,
+sections 43 and 46). The spread bank's centre units are in place in every
+figure of this section.
 
 5.3 Trim search
 ---------------
@@ -358,13 +360,14 @@ The search is verified as follows.
 =================================== ============================================= =====================
 Check                               What runs                                     Result
 =================================== ============================================= =====================
-Self-checking bench (``logic``)     89 dies at WINDOW 512, TARGET 2048            0 failures
+Self-checking bench (``logic``)     89 dies at WINDOW 512, TARGET 2048, and the   0 failures
+                                    spread modulator (tb_spread)
 Reset test (``reset``)              Icarus, reset and restart in each range,      0 unknown outputs
                                     START again during a search, WINDOW 4
                                     and 512
 Flow (``flow``)                     stock OpenROAD flow on sky130hd               0 route violations
-Setup and hold, slow corner         ss, -40 C, 1.60 V, 5% derate                  77.56 ns, 0.320 ns
-Setup and hold, fast corner         ff, -40 C, 1.95 V, 5% derate                  79.25 ns, 0.172 ns
+Setup and hold, slow corner         ss, -40 C, 1.60 V, 5% derate                  77.02 ns, 0.226 ns
+Setup and hold, fast corner         ff, -40 C, 1.95 V, 5% derate                  79.10 ns, 0.160 ns
 Co-simulation (``cosim``)           transistors with WINDOW 4, TARGET 16          done at 3 corners
 =================================== ============================================= =====================
 
@@ -381,10 +384,10 @@ so its 0 failures come from a later ``signoff sim signoff/weyro.toml logic``
 on the fitted bench, and the run itself used provisional values set near the
 planned ends of the trim, also with 0 failures.
 
-The co-simulated search left range 1 at tt, range 0 at ss_cold and range 2 at
-ff_hot, and raised DONE between 42.3 and 47.5 us into the run. The flow
-places 559 cells (4392 um2) in a 100.0 um square die, with OSC_CLK
-constrained at 100 ns and REF_CLK at 1000 ns.
+The co-simulated search left range 0 at tt and at ss_cold and range 2 at
+ff_hot, and raised DONE between 43.3 and 47.3 us into the run. The flow
+synthesises ``weyro_ctrl`` (both blocks) into 8453 um2 of cells at 46%
+utilisation, with OSC_CLK constrained at 100 ns and REF_CLK at 1000 ns.
 
 6. Temperature and supply
 =========================
@@ -393,8 +396,8 @@ constrained at 100 ns and REF_CLK at 1000 ns.
 ---------
 
 Figure 2 shows the trimmed frequency over temperature and supply at the three
-corners. The trimmed bench kept range 0 code 57 at tt, range 0 code 21 at
-ss_cold and range 2 code 13 at ff_hot.
+corners. The trimmed bench kept range 0 code 58 at tt, range 0 code 22 at
+ss_cold and range 2 code 12 at ff_hot.
 
 .. figure:: drift_supply.png
 
@@ -406,16 +409,16 @@ The drift against 27 C is given below (extracted core, trimmed bench).
 =========== ========= ========= ========= =========
 Corner      -40 C     0 C       85 C      125 C
 =========== ========= ========= ========= =========
-tt          -0.70%    -0.13%    -0.44%    -1.26%
-ss_cold     -0.78%    -0.16%    -0.37%    -1.19%
-ff_hot      -1.11%    -0.27%    -0.16%    -0.74%
+tt          -0.71%    -0.13%    -0.44%    -1.26%
+ss_cold     -0.77%    -0.16%    -0.37%    -1.18%
+ff_hot      -1.11%    -0.27%    -0.15%    -0.73%
 =========== ========= ========= ========= =========
 
 The binding row of 3% holds with a margin of 1.7%. The stretch row of 1% is
 missed at all three corners, by up to 0.26%. At the ten pairings of tt, ss,
 ff, sf and fs with passives high and low the trimmed die drifts by at most
 -1.25% (sf with passives high, 125 C), and 40 mismatch samples at five
-pairings by at most -1.46% (``make crossings``, extracted core, recorded in
+pairings by at most -1.75% (``make crossings``, extracted core, recorded in
 the corner crossings document). The drift rests on the loop delay, which
 still rises hot (section 6.5), and on the two legs' bodies, with only 11% of
 RH in heads (section 6.4).
@@ -423,10 +426,10 @@ RH in heads (section 6.4).
 6.2 Supply
 ----------
 
-At 27 C the trimmed frequency moves by -0.40% and +0.33% at tt, -0.74% and
+At 27 C the trimmed frequency moves by -0.40% and +0.33% at tt, -0.73% and
 +0.50% at ss_cold, and -0.06% and +0.15% at ff_hot, at 1.62 and 1.98 V
 against 1.8 V (extracted core, trimmed bench). The crossing runs read at most
--0.73% at the ten pairings (ss with passives high) and -0.76% over the
+-0.73% at the ten pairings (ss with passives high) and -0.77% over the
 mismatch samples. At 1.62 V the charge source has less headroom at the top of
 the ramp, where VH now sits near 1.04 V, and the loop delay grows by up to
 1.07 ns (section 6.5).
@@ -467,14 +470,14 @@ the drift against 27 C (extracted core).
 ======================================== ========= ========= ========= =========
 Heads                                    -40 C     0 C       85 C      125 C
 ======================================== ========= ========= ========= =========
-Kit (no coefficient)                     -0.70%    -0.13%    -0.44%    -1.26%   
-Body's coefficient                       -0.07%    +0.15%    -1.17%    -2.54%   
-Kit's commented coefficient              -2.57%    -0.62%    -0.68%    -2.64%   
+Kit (no coefficient)                     -0.71%    -0.13%    -0.44%    -1.26%   
+Body's coefficient                       -0.07%    +0.16%    -1.15%    -2.54%   
+Kit's commented coefficient              -2.56%    -0.61%    -0.68%    -2.64%   
 ======================================== ========= ========= ========= =========
 
 Each model holds the binding 3% row, the worst at -2.64% with the commented heads at 125 C. At sf with
-passives high, the worst drift pairing, the three models read -1.25%, -2.56%
-and -2.70% (``make crossings``). The heads are no lever for the stretch
+passives high, the worst drift pairing, the three models read -1.25%, -2.55%
+and -2.69% (``make crossings``). The heads are no lever for the stretch
 row, which the body's and the commented models miss.
 
 6.5 Loop delay
@@ -491,7 +494,7 @@ bench of ``signoff run``).
 ========================================== ========== ================================== =========
 Figure                                     Limit (ns) Worst                              State
 ========================================== ========== ================================== =========
-Movement from 27 C over -40 to 125 C       within 1   +2.18 ns, sf high, code 0, 125 C   missed
+Movement from 27 C over -40 to 125 C       within 1   +2.17 ns, sf high, code 0, 125 C   missed
 Movement from 1.8 V at 1.62 and 1.98 V     within 0.5 +1.07 ns, sf low, code 63, 1.62 V  missed
 ========================================== ========== ================================== =========
 
@@ -584,12 +587,12 @@ gives the worse CLK edge at range 2 code 63, the worst code, with its parts
 ========= ============= ======= ========== =========== =======
 Corner    Period jitter Ramp    Thresholds Comparators PB
 ========= ============= ======= ========== =========== =======
-tt        304 ps        97 ps   108 ps     237 ps      124 ps
-ss_cold   334 ps        119 ps  131 ps     215 ps      184 ps
-ff_hot    298 ps        78 ps   94 ps      260 ps      78 ps
+tt        306 ps        98 ps   109 ps     238 ps      125 ps
+ss_cold   337 ps        120 ps  132 ps     217 ps      186 ps
+ff_hot    299 ps        79 ps   94 ps      261 ps      79 ps
 ========= ============= ======= ========== =========== =======
 
-At range 0 code 0 the estimate reads 149, 157 and 154 ps. The short gain stages of the flat loop delay raised the comparators' part from 188 ps at tt (design notes, section 44). The estimate
+At range 0 code 0 the estimate reads 148, 156 and 153 ps. The short gain stages of the flat loop delay raised the comparators' part from 188 ps at tt (design notes, section 44). The estimate
 misses the stretch row's 100 ps at every corner. Halving the comparators'
 part needs about four times their current, because it falls as the square
 root of their input pairs' gm at a fixed bandwidth. The 90 uA supply row does
@@ -600,7 +603,7 @@ not allow that (design notes, section 27).
 
 The oscillator starts from a supply ramp without any reset or initial
 condition. Figure 3 shows the frequency period by period at tt for both supply
-ramps. After the 10 ns ramp it settles within 1% of its final period 4.4 us
+ramps. After the 10 ns ramp it settles within 1% of its final period 4.6 us
 after the supply at tt, 8.7 us at ss_cold and 3.0 us at ff_hot. After the
 100 us ramp it is settled when the supply reaches its final value at every
 corner (0 us).
@@ -686,9 +689,9 @@ sweep (model and spread benches of ``signoff run``, extracted core).
 Corner      Model, ends (%)        Co-simulation, ends    Co-simulation,
                                    (%)                    sweep mean (%)
 =========== ====================== ====================== ==================
-tt          +3.07 to +3.35,        +3.35 and -3.13,       +0.005, +0.001
+tt          +3.07 to +3.35,        +3.35 and -3.13,       +0.006, +0.001
             -3.07 to -3.35         +3.27 and -3.07
-ss_cold     +3.27 to +3.81,        +3.82 and -3.55,       +0.005, +0.002
+ss_cold     +3.27 to +3.81,        +3.82 and -3.55,       +0.003, +0.001
             -3.27 to -3.81         +3.48 and -3.26
 ff_hot      +2.68 to +3.01,        +2.84 and -2.68,       +0.008, +0.005
             -2.68 to -3.01         +3.00 and -2.83
@@ -743,33 +746,38 @@ SWEEP     A = 6, 0.449% a level  A = 12, 0.238% a level Rate (kHz)
 ========= ====================== ====================== =================
 
 SWEEP = 105 is the largest value that keeps every amplitude's sweep rate
-above the 9 kHz resolution bandwidth. Figure 5 shows the reading at the die
+above the 9 kHz resolution bandwidth. Figure 4 shows the reading at the die
 that the search trims at tt.
 
 .. figure:: spread_spectrum.png
 
-   Figure 5. Analyser reading around the fundamental (9 kHz resolution
+   Figure 4. Analyser reading around the fundamental (9 kHz resolution
    bandwidth) and the 25th harmonic (120 kHz) of the mode-off clock and of
    both profiles, trimmed die at tt, model (model bench of ``signoff run``).
 
 11. Layout
 ==========
 
-The core is drawn by ``layout/core.py`` (klayout.db) and measures 71.8 um by
-193.6 um. It holds four 11.40 um timing plates, two at each end, and the bank
-and coarse units of 2.40 um in a grid of 12 columns and 25 rows shielded by
-VSS on met3, with 116 dummy units on VSS. Every top plate joins RAMP on met4,
-and each bit's bottom plates join on met3 to a port at the array's edge. Bits
-0 to 3 have their ports at the left edge and bits 4 and 5, BC0 and BC1 their
-buses at the right edge. Figure 4 shows the drawn core.
+The core is drawn by ``layout/core.py`` (klayout.db) and measures 74.6 um by
+217.2 um. It holds four 9.64 um timing plates, two at each end, and the bank,
+coarse and spread units of 2.40 um in a grid of 12 columns and 29 rows
+shielded by VSS on met3, with 128 dummy units on VSS. Every top plate joins
+RAMP on met4, and each bit's bottom plates join on met3 to a port at the
+array's edge. Bits 4 and 5 of the bank, spread bits 3 and 4 and the coarse
+capacitors fill pairs of rows on either side of bank bit 3 in the centre
+row, so each is common-centroid. Bits 0 to 2 of each bank sit in a small
+block beside their ports at the left edge, with bit 3 of the bank, and the
+others have buses at the right edge. Each bit's bottom-plate route is drawn
+to its unit count, so that the off residual of every bit scales with its
+units. Figure 5 shows the drawn core.
 
 .. figure:: core_layout.png
 
-   Figure 4. The drawn core (``make layout-picture``).
+   Figure 5. The drawn core (``make layout-picture``).
 
 The core passes DRC in KLayout's and Magic's rules, matches its schematic in
-LVS (187 devices and 10 ports), and rises in capacitance at every code of the
-three ranges at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``:
+LVS (222 devices and 15 ports), and rises in capacitance at every code of the
+three ranges and every spread code at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``:
 SIGNOFF PASS). The switches and all other blocks are not drawn yet.
 
 12. Unmet items
@@ -783,18 +791,21 @@ CI prints (``make pending``).
   nominal and high passives (crossing runs). The row is out of reach after
   three recorded attempts (design notes, section 13). The phase margin and
   every frequency row are met there.
-* The loop delay moves by up to +2.18 ns over temperature and +1.07 ns over
-  supply against the own rows of 1 and 0.5 ns, and by as much in each of
-  eight mismatch samples (section 6.5). Both rows are missed after three
+* The loop delay moves by up to +2.17 ns over temperature and +1.07 ns over
+  supply against the own rows of 1 and 0.5 ns, and by +1.69 to +3.07 ns and
+  +0.84 to +1.31 ns in eight mismatch samples (section 6.5). Both rows are missed after three
   recorded attempts.
 * The drift stretch row (1%) is missed by up to 0.26% at the three corners
   and at six of the ten pairings (section 6.1).
-* The period jitter estimate misses its stretch row, 298 to 334 ps against
+* The period jitter estimate misses its stretch row, 299 to 337 ps against
   100 ps (section 8).
+* The pseudo-random spread profile reads 6.9 to 11.5 dB of peak reduction at
+  the fundamental against the triangle's 10 dB, a stretch figure (section
+  10.4).
 * Only the core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.
 
 The sign-off run given here ends SIGNOFF OPEN, with the loop DC gain row and
 the two loop-delay rows as its open items. The plots in this datasheet are made by ``make datasheet``
 (``tools/plots.py``) from the last ``signoff run signoff/weyro.toml``, except
-Figure 4, which ``make layout-picture`` makes from the drawn core.
+Figure 5, which ``make layout-picture`` makes from the drawn core.

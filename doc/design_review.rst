@@ -229,22 +229,22 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - The drift is thinnest at a pairing that no run visited: fs with passives high read -2.55% at 125 C, because the loop delay 2·(tdL + tdH) rose about 2.3 ns from -40 to 125 C, more where the PMOS is slow.
      - risks drift on real dies
      - Flatter delay: lvt mirror loads and gain units in cmp_low, short gain units and a steeper tail in cmp_high, a narrow clamp pair in cmp_high (design notes 38 to 40 and 42). The trimmed and cmp_delay benches run at the ten pairings in make crossings, with an own goal of 2.25% on the drift.
-     - make crossings (extracted core): drift at the ten pairings within -1.25% (sf with passives high, 125 C), fs with passives high -0.99%. Goal met. Delay bench of signoff run: the loop delay moves -1.12 to +2.18 ns over temperature and up to +1.07 ns over supply against the own rows of 1 and 0.5 ns, missed after three recorded attempts and listed as pending.
+     - make crossings (extracted core): drift at the ten pairings within -1.25% (sf with passives high, 125 C), fs with passives high -0.98%. Goal met. Delay bench of signoff run: the loop delay moves up to +2.17 ns over temperature and up to +1.07 ns over supply against the own rows of 1 and 0.5 ns, missed after three recorded attempts and listed as pending.
    * - M2
      - The drift rested on 31% head resistance in RH, which the kit models with no coefficient; with heads at the body's coefficient the trimmed die at tt read -4.16% at 125 C.
      - risks drift on silicon
      - RH keeps 11% of its resistance in heads (96 segments of 7.43 um), with VL near 0.60 V and VH near 1.04 V (design note 41). tools/heads.py replaces the what-if script as the own heads bench.
-     - heads bench of signoff run at tt: -1.26%, -2.54% and -2.64% with the kit's, the body's and the commented heads, each within the own 3% rows. make crossings at sf with passives high: -1.25%, -2.56% and -2.70%. Met.
+     - heads bench of signoff run at tt: -1.26%, -2.54% and -2.64% with the kit's, the body's and the commented heads, each within the own 3% rows. make crossings at sf with passives high: -1.25%, -2.55% and -2.69%. Met.
    * - M4
      - The jitter estimate (257 to 280 ps) misses the 100 ps stretch row, held by the comparators.
      - minor, stretch row
      - None. The flat delay's short gain stages raised the comparators' part (design note 44).
-     - jitter bench of signoff run: 304 ps at tt, 334 ps at ss_cold, 298 ps at ff_hot; comparators 237 ps at tt. Missed, listed as pending.
+     - jitter bench of signoff run: 306 ps at tt, 337 ps at ss_cold, 299 ps at ff_hot; comparators 238 ps at tt. Missed, listed as pending.
    * - M8
      - Mismatch multiplied the hot drift where the PMOS is slow: eight samples at fs with passives high read -1.91% to -4.31% at 125 C, and the supply row missed at 1.62 V for three of eight samples at sf with passives low.
      - fails the drift and supply rows on real dies
      - The flatter delay takes most of the slope away. The hot offset of cmp_high at fs came from its lvt clamp pair leaking, which the narrow pair removes (design note 42). The trimmed bench runs eight fixed-seed samples at tt, fs and sf with passives high, sf with passives low and ss with passives high in make crossings, and the delay bench eight samples at sf with passives high.
-     - make crossings: 40 trimmed samples, drift within -1.46% (sf with passives high, seed 5) and supply within -0.76% (ss with passives high, seed 3), fs with passives high -0.70% to -1.14% at 125 C. Goals met. Loop delay samples +1.65 to +2.30 ns over temperature, missed with the nominal die's rows.
+     - make crossings (core with the spread bank): 40 trimmed samples, drift within -1.75% (sf with passives high, seed 4, -40 C) and supply within -0.77% (ss with passives high, seed 6), fs with passives high -0.46% to -1.18% at 125 C. Goals met. Loop delay samples +1.69 to +3.07 ns over temperature, missed with the nominal die's rows.
    * - N2
      - A head share near 16% fails the drift row with the kit's commented head model.
      - risks drift on silicon

@@ -279,11 +279,13 @@ def spectrum_plot(run, out):
 
     figure, axes = plt.subplots(1, 2, figsize=(7.6, 3.4))
     for axis, (band, harmonic, rbw) in zip(axes, spectrum.BANDS):
+        top = -np.inf
         for (name, edges), colour in zip(clocks.items(), ("0.3", "tab:blue", "tab:orange")):
             tuned, reading = spectrum.reading_curve(*edges, centre, harmonic, rbw)
             axis.plot(tuned / 1e6, reading, color=colour, linewidth=1.0, label=name)
+            top = max(top, float(np.max(reading)))
         axis.set_xlim(harmonic * centre * 0.94 / 1e6, harmonic * centre * 1.06 / 1e6)
-        axis.set_ylim(-45, 0)
+        axis.set_ylim(top - 40, top + 5)
         axis.set_xlabel(f"frequency (MHz), RBW {rbw / 1e3:g} kHz")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("reading (dB, 0/1 V clock)")
