@@ -63,6 +63,15 @@ def test_delay_carries_on_beyond_its_runs():
     assert period_model.extended(3.0, [1.0, 2.0, 4.0], [10.0, 12.0, 13.0]) == pytest.approx(12.5)
 
 
+def test_depths_of_a_period_linear_in_the_level():
+    periods = {16 + offset: 250e-9 * (1 + 0.005 * offset) for offset in range(-6, 7)}
+    fast, slow = model.depths(periods, 6)
+    assert fast == pytest.approx(100 * (1 / 0.97 - 1), rel=1e-9)
+    assert slow == pytest.approx(100 * (1 - 1 / 1.03), rel=1e-9)
+    fast, slow = model.depths(periods, 3)
+    assert fast == pytest.approx(100 * (1 / 0.985 - 1), rel=1e-9)
+
+
 def test_spread_code_outside_its_bits_fails():
     with pytest.raises(period_model.ModelError, match="spread code"):
         period_model.period(blocks(), 2e-12, 2e-12, 0, 0, level=32)

@@ -69,6 +69,19 @@ def wire_loads(top):
             for name, a, b, value in loads]
 
 
+def range_pins(vdd, coarse):
+    """alter lines of model_bank.inc's range pins (a low input sets a pin)."""
+    return [f"alter vtinc{index} dc = {vdd * (coarse <= index):g}" for index in range(period_model.RANGES - 1)]
+
+
+def trim_pins(vdd, code):
+    return [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}" for bit in range(period_model.BITS)]
+
+
+def spread_pins(vdd, level):
+    return [f"alter vtsp{bit} dc = {vdd * (1 - ((level >> bit) & 1)):g}" for bit in range(period_model.SPREAD)]
+
+
 def parse_values(log, prefix, names):
     """NAME = VALUE lines behind prefix, each expected name exactly once."""
     values = {}
@@ -118,9 +131,10 @@ class BlockRuns:
         log = run_ngspice(run, "deck.spice", self.timeout)
         return run, log
 
-    def bank(self, coarse, vdd, v_low, v_high, slope):
-        """Core capacitance at every code of one range, rising and falling,
-        from the charge that moves RAMP between the thresholds."""
+    def swept_core(self, name, title, v_low, v_high, slope, fixed, steps):
+        """Core capacitance, rising and falling, from the charge that moves
+        RAMP between the thresholds, once for each list of alter lines in
+        steps, after the alter lines in fixed."""
         corners, rise, fall = period_model.swing(v_low, v_high, slope)
         points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in corners)
         lines = [".include benches/model_bank.inc",
@@ -128,58 +142,39 @@ class BlockRuns:
                  ".options method=gear",
                  ".control",
                  "set num_threads=1",
-                 *[f"alter vtinc{index} dc = {vdd * (coarse <= index):g}"
-                   for index in range(period_model.RANGES - 1)]]
-        for code in range(period_model.CODES):
-            lines += [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}"
-                      for bit in range(period_model.BITS)]
-            lines += [f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
+                 *fixed]
+        for index, settings in enumerate(steps):
+            lines += [*settings,
+                      f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
                       f"meas tran q_up integ i(vramp) from={rise[0]:.6e} to={rise[1]:.6e}",
                       f"meas tran q_down integ i(vramp) from={fall[0]:.6e} to={fall[1]:.6e}",
-                      f'echo "model_bank: q_up_{code} = $&q_up"',
-                      f'echo "model_bank: q_down_{code} = $&q_down"',
+                      f'echo "model_bank: q_up_{index} = $&q_up"',
+                      f'echo "model_bank: q_down_{index} = $&q_down"',
                       "destroy all"]
         lines.append(".endc")
-        _, log = self.run(f"bank{coarse}", f"model: core on the swing, range {coarse}", lines)
-        names = [f"q_{side}_{code}" for code in range(period_model.CODES) for side in ("up", "down")]
-        values = parse_values(log, "model_bank:", names)
+        _, log = self.run(name, title, lines)
+        count = len(steps)
+        values = parse_values(log, "model_bank:",
+                              [f"q_{side}_{index}" for index in range(count) for side in ("up", "down")])
         swing = v_high - v_low
-        caps_up = np.array([-values[f"q_up_{code}"] / swing for code in range(period_model.CODES)])
-        caps_down = np.array([values[f"q_down_{code}"] / swing for code in range(period_model.CODES)])
+        caps_up = np.array([-values[f"q_up_{index}"] / swing for index in range(count)])
+        caps_down = np.array([values[f"q_down_{index}"] / swing for index in range(count)])
         return caps_up, caps_down
+
+    def bank(self, coarse, vdd, v_low, v_high, slope):
+        """Core capacitance at every code of one range, rising and falling."""
+        return self.swept_core(
+            f"bank{coarse}", f"model: core on the swing, range {coarse}", v_low, v_high, slope,
+            range_pins(vdd, coarse),
+            [trim_pins(vdd, code) for code in range(period_model.CODES)])
 
     def spread(self, vdd, v_low, v_high, slope, coarse=1, code=32):
         """Core capacitance at every spread code, at one code of one range,
         rising and falling."""
-        corners, rise, fall = period_model.swing(v_low, v_high, slope)
-        points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in corners)
-        lines = [".include benches/model_bank.inc",
-                 f"vramp ramp 0 pwl({points})",
-                 ".options method=gear",
-                 ".control",
-                 "set num_threads=1",
-                 *[f"alter vtinc{index} dc = {vdd * (coarse <= index):g}"
-                   for index in range(period_model.RANGES - 1)],
-                 *[f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}"
-                   for bit in range(period_model.BITS)]]
-        for level in range(period_model.LEVELS):
-            lines += [f"alter vtsp{bit} dc = {vdd * (1 - ((level >> bit) & 1)):g}"
-                      for bit in range(period_model.SPREAD)]
-            lines += [f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
-                      f"meas tran q_up integ i(vramp) from={rise[0]:.6e} to={rise[1]:.6e}",
-                      f"meas tran q_down integ i(vramp) from={fall[0]:.6e} to={fall[1]:.6e}",
-                      f'echo "model_bank: q_up_{level} = $&q_up"',
-                      f'echo "model_bank: q_down_{level} = $&q_down"',
-                      "destroy all"]
-        lines.append(".endc")
-        _, log = self.run("spread", f"model: core on the swing over the spread codes, range {coarse} code {code}",
-                          lines)
-        names = [f"q_{side}_{level}" for level in range(period_model.LEVELS) for side in ("up", "down")]
-        values = parse_values(log, "model_bank:", names)
-        swing = v_high - v_low
-        caps_up = np.array([-values[f"q_up_{level}"] / swing for level in range(period_model.LEVELS)])
-        caps_down = np.array([values[f"q_down_{level}"] / swing for level in range(period_model.LEVELS)])
-        return caps_up, caps_down
+        return self.swept_core(
+            "spread", f"model: core on the swing over the spread codes, range {coarse} code {code}",
+            v_low, v_high, slope, range_pins(vdd, coarse) + trim_pins(vdd, code),
+            [spread_pins(vdd, level) for level in range(period_model.LEVELS)])
 
     def direct_current(self):
         run, log = self.run("dc", "model: thresholds, ramp currents and switch drops",
@@ -325,13 +320,10 @@ def level_periods(blocks, cores, spread, coarse, code, levels):
             for level in levels}
 
 
-def depths(blocks, cores, spread, coarse, code):
+def depths(periods, amplitude):
     """Frequency at both ends of the sweep against the centre, in %, each
     positive when it moves the clock the right way."""
-    amplitude, _ = spectrum.amplitude_dwell(coarse, code)
     centre = period_model.CENTRE
-    periods = level_periods(blocks, cores, spread, coarse, code,
-                            (centre - amplitude, centre, centre + amplitude))
     return (100.0 * (periods[centre] / periods[centre - amplitude] - 1.0),
             100.0 * (1.0 - periods[centre] / periods[centre + amplitude]))
 
@@ -413,10 +405,10 @@ def main():
         table.write("coarse,code,amplitude,dwell,depth_fast_pct,depth_slow_pct,"
                     + ",".join(f"{profile}_{band}_db" for profile, band in names) + "\n")
         for coarse, code in check_points():
-            fast, slow = depths(blocks, cores, spread, coarse, code)
             amplitude, dwell = spectrum.amplitude_dwell(coarse, code)
             periods = level_periods(blocks, cores, spread, coarse, code,
                                     range(period_model.CENTRE - amplitude, period_model.CENTRE + amplitude + 1))
+            fast, slow = depths(periods, amplitude)
             reductions = spectrum.profile_reductions(periods, 0.5, amplitude, dwell)
             print(f"range {coarse} code {code}: A = {amplitude}, dwell {dwell}, ends {fast:+.3f} % and "
                   f"{-slow:+.3f} %, triangle {reductions['triangle']['rate_hz'] / 1e3:.2f} kHz "

@@ -119,13 +119,8 @@ def record(amplitude, period):
 
 
 def deck(bench, coarse, code, t_off, t_stop, step):
-    lines = [f"* weyro spread co-simulation, range {coarse} code {code}",
-             ".include header.spice",
-             f".include {bench.netlist}"]
-    if bench.cells:
-        lines.append(f".include {bench.cells}")
-    lines += [f".include {bench.top}",
-              "",
+    lines = bench.includes(f"* weyro spread co-simulation, range {coarse} code {code}")
+    lines += ["",
               f".param code={code}",
               f".param coarse={coarse}",
               f".param t_off={t_off:.6e}",

@@ -112,15 +112,17 @@ class Bench:
             self.cells = self.folder / "kit_cells.spice"
             self.cells.write_text(cells)
 
-    def deck(self, coarse, code, temp, vdd):
-        options = self.options
-        lines = [f"* weyro trimmed bench, range {coarse} code {code} at {temp} C and {vdd} V",
-                 ".include header.spice",
-                 f".include {self.netlist}"]
+    def includes(self, title):
+        """Title line, then the header, netlist, kit cells and top cell."""
+        lines = [title, ".include header.spice", f".include {self.netlist}"]
         if self.cells:
             lines.append(f".include {self.cells}")
-        lines += [f".include {self.top}",
-                  "",
+        return lines + [f".include {self.top}"]
+
+    def deck(self, coarse, code, temp, vdd):
+        options = self.options
+        lines = self.includes(f"* weyro trimmed bench, range {coarse} code {code} at {temp} C and {vdd} V")
+        lines += ["",
                   f".param code={code}",
                   f".param coarse={coarse}",
                   "vsupply vdd 0 {vdd}",
