@@ -305,3 +305,59 @@ def test_range_moves_up_while_the_probe_runs_fast(values, expected):
 def test_range_search_refuses_a_bad_probe(values):
     with pytest.raises(MeasureError):
         measure.search_range(probes(*values))
+
+
+# ---------------------------------------------------------------------------
+# Charge of the off plates
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("charges", [
+    {"power_up": 4.004e6, "switch_off": 3.996e6, "settled": 3.992e6},
+    {"power_up": 3.992e6, "switch_off": 3.996e6, "settled": 4.004e6},
+    {"power_up": 3.996e6, "switch_off": 4.004e6, "settled": 3.992e6},
+])
+def test_charge_error_adds_the_largest_move_to_the_half_step(charges):
+    result = measure.bisect_trim(table_around(24, above=12e3, below=5e3))
+    half = 50 * 17e3 / 4.0e6
+    assert measure.charge_error_pct(result, charges) == pytest.approx(half + 100 * 12e3 / 4.0e6)
+
+
+def test_charge_error_of_equal_charges_is_the_half_step():
+    result = measure.bisect_trim(table_around(24, above=12e3, below=5e3))
+    charges = {"power_up": 4.001e6, "switch_off": 4.001e6, "settled": 4.001e6}
+    assert measure.charge_error_pct(result, charges) == pytest.approx(50 * 17e3 / 4.0e6)
+
+
+@pytest.mark.parametrize("charges", [
+    {"settled": 4.0e6},
+    {"power_up": 4.0e6, "settled": float("nan")},
+    {"power_up": 4.0e6, "settled": 0.0},
+])
+def test_charge_error_refuses_too_few_or_bad_clocks(charges):
+    result = measure.bisect_trim(table_around(24, above=12e3, below=5e3))
+    with pytest.raises(MeasureError):
+        measure.charge_error_pct(result, charges)
+
+
+def test_charge_error_needs_a_bracket():
+    result = measure.bisect_trim(linear_table(5.0e6, 4.1e6))
+    with pytest.raises(MeasureError):
+        measure.charge_error_pct(result, {"power_up": 4.0e6, "settled": 4.1e6})
+
+
+@pytest.mark.parametrize("before, after", [
+    ({"b0": -0.080, "bc0": 0.100}, {"b0": -0.082, "bc0": 0.050}),
+    ({"b0": -0.082, "bc0": 0.050}, {"b0": -0.080, "bc0": 0.100}),
+])
+def test_plates_moved_is_the_largest_change_either_way(before, after):
+    assert measure.plates_moved(before, after) == pytest.approx(0.050)
+
+
+@pytest.mark.parametrize("before, after", [
+    ({}, {}),
+    ({"b0": 0.0}, {"b1": 0.0}),
+    ({"b0": 0.0}, {"b0": float("nan")}),
+])
+def test_plates_moved_refuses_unequal_or_bad_records(before, after):
+    with pytest.raises(MeasureError):
+        measure.plates_moved(before, after)

@@ -303,11 +303,12 @@ def main(argv=None):
         print(f"{name}_kohm = {ohms / 1e3:.2f}")
         print(f"{name}_head_share_pct = {share:.2f}")
 
-    # trimmed bench of each variant
+    # trimmed bench of each variant, without the off plates' charge runs:
+    # the heads rows judge drift, and the trimmed bench makes those runs
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = {variant: pool.submit(pairing_run.run_trimmed, options.process, options.passives,
                                         options.passives, trimmed.TRIM_VDD, trimmed.TRIM_TEMP,
-                                        folder / variant, text)
+                                        folder / variant, text, plates=False)
                    for variant, text in netlists.items()}
     results, failures = {}, []
     for variant, future in futures.items():

@@ -251,3 +251,32 @@ def half_step_pct(result, target=4.0e6):
         raise MeasureError("the target is not bracketed by two codes")
     (_, fast), (_, slow) = result.bracket
     return 50.0 * (fast - slow) / target
+
+
+# ---------------------------------------------------------------------------
+# Charge of the off units' floating plates
+# ---------------------------------------------------------------------------
+
+def charge_error_pct(result, freqs, target=4.0e6):
+    """Trimmed error with the plates' charge counted: half the gap between
+    the two codes that bracket the target, plus the largest move of the clock
+    at the kept code between the plate charges in freqs ({charge: Hz}), both
+    against the target. A die trimmed with one charge and run with another
+    lies this far from the target at worst."""
+    if len(freqs) < 2:
+        raise MeasureError(f"{len(freqs)} plate charges, at least 2 are needed")
+    values = np.array(list(freqs.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"a clock of {dict(freqs)!r} is not a positive number")
+    return half_step_pct(result, target) + 100.0 * (values.max() - values.min()) / target
+
+
+def plates_moved(before, after):
+    """Largest change of any plate between two records ({plate: V}), in
+    volts. Both records must hold the same plates."""
+    if not before or set(before) != set(after):
+        raise MeasureError(f"plate records differ: {sorted(before)} against {sorted(after)}")
+    moves = [abs(after[name] - before[name]) for name in before]
+    if not np.all(np.isfinite(moves)):
+        raise MeasureError("a plate voltage is not finite")
+    return float(max(moves))

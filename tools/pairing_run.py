@@ -240,11 +240,13 @@ def run(deck, process, res, cap, vdd, temp, cells=None, timeout=1800,
 # trimmed bench
 # ---------------------------------------------------------------------------
 
-def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1800, seed=None):
+def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1800, seed=None,
+                plates=True):
     """Run tools/trimmed.py at one pairing with the given cells' text, as
     signoff would run it, and return its figures. jobs sets the bench's own
     parallel runs; seed draws one mismatch sample, kept by every run of the
-    bench."""
+    bench; plates False leaves out the runs from each charge of the off
+    plates."""
     pdk_root = kit_root()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -259,7 +261,7 @@ def run_trimmed(process, res, cap, vdd, temp, folder, netlist, jobs=1, timeout=1
                        SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                        SIGNOFF_SEED="" if seed is None else str(seed))
     command = [sys.executable, str(ROOT / "tools" / "trimmed.py"), "--jobs", str(jobs),
-               "--timeout", str(timeout)]
+               "--timeout", str(timeout)] + ([] if plates else ["--no-plates"])
 
     # three probes, seven bisection steps and six conditions at most
     whole = timeout * 16

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
+import plates
 from netlist import NetlistError, kit_cells
 
 TARGET_HZ    = 4.0e6
@@ -39,6 +40,8 @@ def arguments():
     parser.add_argument("--step",    type=float, default=1e-9, help="largest time step (s)")
     parser.add_argument("--jobs",    type=int, default=2, help="parallel runs after the search")
     parser.add_argument("--timeout", type=float, default=1800, help="seconds for one ngspice run")
+    parser.add_argument("--no-plates", action="store_true",
+                        help="leave out the runs from each charge of the off plates")
     return parser.parse_args()
 
 
@@ -102,11 +105,13 @@ class Bench:
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.top = Path(options.top).resolve()
         self.harness = Path(options.harness).resolve()
-        for path in (self.netlist, self.top, self.harness):
+        self.model_bank = Path(__file__).resolve().parent.parent / "benches" / "model_bank.inc"
+        for path in (self.netlist, self.top, self.harness, self.model_bank):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
 
-        cells = kit_cells([path.read_text() for path in (self.netlist, self.top, self.harness)])
+        cells = kit_cells([path.read_text() for path in
+                           (self.netlist, self.top, self.harness, self.model_bank)])
         self.cells = None
         if cells:
             self.cells = self.folder / "kit_cells.spice"
@@ -119,22 +124,27 @@ class Bench:
             lines.append(f".include {self.cells}")
         return lines + [f".include {self.top}"]
 
-    def deck(self, coarse, code, temp, vdd):
+    def deck(self, coarse, code, temp, vdd, ic=None, method="gear", step=None, stop=None):
+        """The whole circuit at one code; ic starts it, by default with RAMP
+        at 0.2 V."""
         options = self.options
+        ic = ic or ".ic v(xdut.ramp)=0.2"
+        step = options.step if step is None else step
+        stop = options.stop if stop is None else stop
         lines = self.includes(f"* weyro trimmed bench, range {coarse} code {code} at {temp} C and {vdd} V")
         lines += ["",
                   f".param code={code}",
                   f".param coarse={coarse}",
                   "vsupply vdd 0 {vdd}",
                   "vbench vddb 0 {vdd}",
-                  ".options method=gear",
-                  ".ic v(xdut.ramp)=0.2",
+                  f".options method={method}",
+                  ic,
                   f".include {self.harness}",
                   "",
                   ".control",
                   "set num_threads=1",
                   f"save v({options.clock})",
-                  f"tran {options.step:g} {options.stop:g} 0 {options.step:g}",
+                  f"tran {step:g} {stop:g} 0 {step:g}",
                   f"wrdata clock.txt v({options.clock})",
                   "quit",
                   ".endc",
@@ -142,12 +152,15 @@ class Bench:
                   ""]
         return "\n".join(lines)
 
-    def frequency(self, coarse, code, temp, vdd):
+    def frequency(self, coarse, code, temp, vdd, name=None, window=None, **deck):
+        """Mean clock frequency over the window (start, stop) of one run; deck
+        holds deck()'s keywords for the run's start and integration."""
         options = self.options
-        run = self.folder / f"range{coarse}_code{code:02d}_{temp}C_{vdd}V"
+        start, stop = window or (options.start, options.stop)
+        run = self.folder / (name or f"range{coarse}_code{code:02d}_{temp}C_{vdd}V")
         run.mkdir(parents=True, exist_ok=True)
         (run / "header.spice").write_text(conditioned_header(self.header, temp, vdd))
-        (run / "trimmed.spice").write_text(self.deck(coarse, code, temp, vdd))
+        (run / "trimmed.spice").write_text(self.deck(coarse, code, temp, vdd, stop=stop, **deck))
         waveform = run / "clock.txt"
         waveform.unlink(missing_ok=True)
 
@@ -155,8 +168,7 @@ class Bench:
 
         try:
             time, (clock,) = measure.read_wrdata(waveform, count=1)
-            edges = measure.window_edges(measure.rising_edges(time, clock, vdd / 2),
-                                         options.start, options.stop)
+            edges = measure.window_edges(measure.rising_edges(time, clock, vdd / 2), start, stop)
         except measure.MeasureError as error:
             raise BenchError(f"{run.name}: {error}") from None
         freq = measure.mean_frequency(edges)
@@ -199,14 +211,33 @@ def main():
         print(f"warning: 4.000 MHz lies outside codes 0 to 63 of range {coarse}, "
               f"code {trim.code} kept", file=sys.stderr)
 
+    # the kept code from each charge of the off plates, read after the start-up
+    if options.no_plates:
+        starts, settled, settle_runs = {}, {}, 0
+    else:
+        starts, settled, settle_runs = plates.Plates(bench, run_ngspice, conditioned_header).starts(
+            coarse, trim.code, TRIM_TEMP, TRIM_VDD)
+
+    def charged(charge):
+        return bench.frequency(coarse, trim.code, TRIM_TEMP, TRIM_VDD, name=f"plates_{charge}",
+                               window=plates.WINDOW, ic=starts[charge], method="trap",
+                               step=plates.STEP)
+
     conditions = [(temp, TRIM_VDD) for temp in TEMPERATURES] + [(TRIM_TEMP, vdd) for vdd in SUPPLIES]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = [pool.submit(bench.frequency, coarse, trim.code, temp, vdd) for temp, vdd in conditions]
+        charge_futures = [pool.submit(charged, charge) for charge in starts]
         errors = []
         results = {}
+        charges = {}
         for condition, future in zip(conditions, futures):
             try:
                 results[condition] = future.result()
+            except BenchError as error:
+                errors.append(str(error))
+        for charge, future in zip(starts, charge_futures):
+            try:
+                charges[charge] = future.result()
             except BenchError as error:
                 errors.append(str(error))
     if errors:
@@ -233,11 +264,20 @@ def main():
         print(f"drift_pct = {measure.error_pct(results[(temp, TRIM_VDD)], trim.freq):.4f}")
     for vdd in SUPPLIES:
         print(f"supply_dev_pct = {measure.error_pct(results[(TRIM_TEMP, vdd)], trim.freq):.4f}")
+    if options.no_plates:
+        return
+    print(f"plate_settle_runs = {settle_runs}")
+    for name in ("b5", "bc0", "bc1", "s4"):
+        print(f"plate_{name}_v = {settled[name]:.4f}")
+    for charge in plates.CHARGES:
+        print(f"charge_{charge}_pct = {measure.error_pct(charges[charge], TARGET_HZ):.4f}")
+    if trim.bracket is not None:
+        print(f"plate_error_pct = {measure.charge_error_pct(trim, charges, TARGET_HZ):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, NetlistError, measure.MeasureError, OSError) as error:
+    except (BenchError, NetlistError, measure.MeasureError, plates.PlateError, OSError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         sys.exit(1)
