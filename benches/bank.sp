@@ -3,8 +3,14 @@ bank: capacitance at RAMP over the trim codes of the three ranges and the spread
 * bank.sp                  core capacitance at every code of each range
 * ---------------------------------------------------------------------------
 .include cells/switches.spice
+.include cells/vtoi.spice
 
 vbench vddb 0 {vdd}
+
+* the bias, for the switches' off-gate level
+vref   vref_src 0 0.6
+rref   vref_src vref 5k
+xbias  vddb 0 vref pb fg fg vtoi
 
 * trim and range pins through kit inverters, inputs set by the sweep
 vtin0  tin0 0 0
@@ -38,7 +44,7 @@ xtsp4  tsp4 0 0 vddb vddb spread4 sky130_fd_sc_hd__inv_1
 
 * core and its switches, RAMP held near the middle of its swing
 xcore  ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
-xsw    0 trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
+xsw    vddb 0 pb trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
 +      spread0 spread1 spread2 spread3 spread4
 +      b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches
 vramp  ramp 0 dc 0.6 ac 1

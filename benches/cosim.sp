@@ -99,10 +99,8 @@ xtrim_bc1 midc1   0 0 vddb vddb coarse1 sky130_fd_sc_hd__inv_1
 .csparam t_from = {t_done + t_settle}
 .csparam t_end  = {t_stop - 10n}
 
-* The operating point can settle on the balanced point of cmp_low with the
-* latch half way, where a noiseless transient may stay, so the ramp starts
-* below VL.
-.ic v(xdut.ramp)=0.2
+* RAMP below VL and the off plates just below their settled level
+.include benches/plates.inc
 
 .tran 1n {t_stop}
 

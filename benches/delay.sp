@@ -10,10 +10,8 @@ delay: ramp against VL and VH at code 0 of the fastest range and code 63 of the 
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
 
-* The operating point can settle on the balanced point of cmp_low with the
-* latch half way, where a noiseless transient may stay, so the ramp starts
-* below VL.
-.ic v(xdut.ramp)=0.2
+* RAMP below VL and the off plates just below their settled level
+.include benches/plates.inc
 
 * Only the 6 us after 4 us of settling is kept. The slowest setting runs near
 * 470 ns a period at sf with passives high, which leaves 11 or more whole

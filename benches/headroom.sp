@@ -10,10 +10,8 @@ headroom: Vsd less Vdsat of the frequency-setting copies over whole periods
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
 
-* The operating point can settle on the balanced point of cmp_low with the
-* latch half way, where a noiseless transient may stay, so the ramp starts
-* below VL.
-.ic v(xdut.ramp)=0.2
+* RAMP below VL and the off plates just below their settled level
+.include benches/plates.inc
 
 .options method=gear
 .tran 1n 8u

@@ -50,7 +50,7 @@ hsense  isense 0 vhold 1
 * The spread code rests at its centre, bit 4 on.
 vtrims  trims 0 0
 xcap    ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
-xtrim   0 trims trims trims trims trims trims trims trims 0 0 0 0 vdd
+xtrim   vdd 0 pb trims trims trims trims trims trims trims trims 0 0 0 0 vdd
 +       b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches
 
 * comparators of the macro, idle, as loads on RAMP, VL, VH and PB

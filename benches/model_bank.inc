@@ -8,6 +8,11 @@
 
 vbench  vddb 0 {vdd}
 
+* the bias, for the switches' off-gate level
+vref    vref_src 0 0.6
+rref    vref_src vref 5k
+xbias   vddb 0 vref pb fg fg vtoi
+
 * trim and range pins through kit inverters
 vtin0   tin0  0 0
 vtin1   tin1  0 0
@@ -39,6 +44,6 @@ xtsp3   tsp3  0 0 vddb vddb spread3 sky130_fd_sc_hd__inv_1
 xtsp4   tsp4  0 0 vddb vddb spread4 sky130_fd_sc_hd__inv_1
 
 xcore   ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
-xsw     0 trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
+xsw     vddb 0 pb trim0 trim1 trim2 trim3 trim4 trim5 coarse0 coarse1
 +       spread0 spread1 spread2 spread3 spread4
 +       b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches

@@ -27,7 +27,7 @@ vramp   ramp 0 dc 0.55
 von     on_in 0 {vdd}
 xon     on_in 0 0 vddb vddb on_n sky130_fd_sc_hd__inv_1
 xonb    on_n  0 0 vddb vddb on   sky130_fd_sc_hd__inv_1
-xsw     0 on on on on on on on on on on on on on
+xsw     vdd 0 pb on on on on on on on on on on on on on
 +       b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 switches
 ib0     0 b0 1u
 ib1     0 b1 1u

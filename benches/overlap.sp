@@ -10,10 +10,8 @@ overlap: each range's code 0 against the range below at the search's probe code
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
 
-* The operating point can settle on the balanced point of cmp_low with the
-* latch half way, where a noiseless transient may stay, so the ramp starts
-* below VL.
-.ic v(xdut.ramp)=0.2
+* RAMP below VL and the off plates just below their settled level
+.include benches/plates.inc
 
 * The middle range's code 63 runs near 400 ns a period at ff with passives
 * high, so 14 us leaves 15 whole periods after 4 us of settling.

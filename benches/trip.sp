@@ -10,10 +10,8 @@ trip: thresholds at the instant the ramp crosses them, fastest code 0 and slowes
 vsupply vdd  0 {vdd}
 vbench  vddb 0 {vdd}
 
-* The operating point can settle on the balanced point of cmp_low with the
-* latch half way, where a noiseless transient may stay, so the ramp starts
-* below VL.
-.ic v(xdut.ramp)=0.2
+* RAMP below VL and the off plates just below their settled level
+.include benches/plates.inc
 
 .options method=gear
 .tran 0.5n 10u

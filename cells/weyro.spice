@@ -12,7 +12,7 @@ xhigh    VDD VSS PB RAMP VH HIGHN        cmp_high
 xstate   VDD VSS LOWN HIGHN UP DN        latch
 xdrive   VDD VSS DN CLK                  clkbuf
 xcap     RAMP VSS B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4 core
-xtrim    VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 COARSE0 COARSE1
+xtrim    VDD VSS PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 COARSE0 COARSE1
 +        SPREAD0 SPREAD1 SPREAD2 SPREAD3 SPREAD4
 +        B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4 switches
 

@@ -157,7 +157,8 @@ Period jitter (stretch, estimate) at most 100 ps 306 ps    337 ps    299 ps    m
 ================================= ============== ========= ========= ========= =========
 
 The supply current and the frequency at range 0 code 32 are specified at tt
-only. The co-simulation runs ``trim_search`` in Icarus with the transistor
+only. The trimmed bench integrates with gear at a 1 ns step, which reads the
+clock about 0.1% above trap at 0.5 ns (section 5.5). The co-simulation runs ``trim_search`` in Icarus with the transistor
 circuit in ngspice at a window of 4 reference cycles and a count of 16, where
 one count is 6.25%, so its row allows 12.5%. The start-up time is counted
 from the later of the supply reaching its final value and the first of the
@@ -266,8 +267,11 @@ ff_hot      see 5.2              see 5.2              0.38%
 
 The largest step between neighbouring codes of any range is 0.62% (model,
 ss_cold). A die therefore lies at most 0.31% from 4.000 MHz at its nearer
-code, before the count's own resolution of 0.05%. The trimmed bench reads half the
-bracketing gap as at most 0.27% on the transistors (ss_cold).
+code, before the count's own resolution of 0.05%, whatever charge its off
+units' plates held when it was trimmed, since the clock at a code moves by
+no more than 0.004% between those charges once started (section 5.5). The
+trimmed bench reads half the bracketing gap as at most 0.27% on the
+transistors (ss_cold).
 
 5.2 Range at the six pairings
 -----------------------------
@@ -388,6 +392,46 @@ The co-simulated search left range 0 at tt and at ss_cold and range 2 at
 ff_hot, and raised DONE between 43.3 and 47.3 us into the run. The flow
 synthesises ``weyro_ctrl`` (both blocks) into 8453 um2 of cells at 46%
 utilisation, with OSC_CLK constrained at 100 ns and REF_CLK at 1000 ns.
+
+5.5 Off units' plates
+---------------------
+
+The bottom plate of a unit whose switch is off floats on that switch. Its
+gate sits at VGK rather than at VSS: a replica of the wide switches (360 um,
+0.5 uA from PB) sets VGK just below threshold, so that every off switch
+carries about 0.5 nA for each unit of width. Its channel pulls the plate
+down over the top of the swing and conducts back at the bottom, and the
+plate settles where the two balance, about 80 mV below VSS at the bottom of
+the ramp at every corner and temperature, whatever the current. A plate
+leaves any charge that it holds, after a power-up or a switch-off, within
+about 15 us (startup and trimmed benches, tt), so a code keeps one clock in
+the trim search and in use. The channels' exchange in the turns of the ramp
+raises the clock by about 0.2%, at trim and in use alike, and the model
+counts it (section 7).
+
+The own row trim_plate_charge starts the whole circuit at the kept code from
+three charges of the off plates (after a power-up, RAMP at 0 V; after a
+switch-off at the bottom of the ramp, RAMP held just below VL; and settled
+by a run of the core and switches alone), reads each clock 20 to 26 us after
+its start, and adds the largest move between them to half the bracketing
+gap. The following table gives it (trimmed bench, ``signoff sim``, extracted
+core).
+
+=========== ============ ===================== ============= ============
+Corner      Kept code    Clock at the three    Half the gap  Row, at most
+                         charges                             0.5%
+=========== ============ ===================== ============= ============
+tt          range 0, 58  +0.071%, +0.069%,     0.195%        0.197%
+                         +0.070%
+ss_cold     range 0, 22  -0.196%, -0.192%,     0.277%        0.280%
+                         -0.192%
+ff_hot      range 2, 12  -0.148%, -0.148%,     0.146%        0.147%
+                         -0.147%
+=========== ============ ===================== ============= ============
+
+The clocks are trap-integrated at a 0.5 ns step, whose halving moves them by
+0.008%, so they read about 0.1% below the trimmed bench's own gear runs at
+1 ns.
 
 6. Temperature and supply
 =========================
@@ -525,12 +569,17 @@ Parameter              Block run
 VL, VH                 bias and thresholds, operating point
 IC(V), ID(V)           ramp cell, DC sweep of RAMP in each direction
 Cup, Cdown             extracted core and switches at every code of each range,
-                       charge of a ramp between the thresholds in each direction
+                       charge of a ramp between the thresholds in each direction,
+                       from the off plates' settled level (section 5.5), which a
+                       run of the core and switches alone finds first
 Qup, Qdown             comparators, ramp cell and wiring on RAMP, charge at the
                        slope of range 1 code 32 less the ramp cell's DC current
 tdH, tdL, QH, QL       comparators, latch, clock buffer and ramp cell on an ideal
                        ramp at the slopes of codes 0 and 32 of each range and of
-                       range 2 code 63, interpolated between them
+                       range 2 code 63, interpolated between them; QH and QL
+                       add the charge that the core's own ramp returns in each
+                       turn beyond a threshold, the off switches' channels'
+                       exchange
 Ron_b                  switches, DC drop at 1 uA
 ====================== ==========================================================
 
@@ -564,8 +613,7 @@ ff_hot  -0.08%   -0.06%   -0.07%   -0.06%   -0.07%   -0.07%   -0.07%   -0.07%   
 
 Column headings give range and code. The model leaves out the kick of each
 comparator when it releases, which the load charge counts on one side of the
-threshold only, and the junction leakage of the off bits' floating plates.
-Its largest errors are at range 0 code 0, where RAMP carries the least
+threshold only. Its largest errors are at range 0 code 0, where RAMP carries the least
 capacitance.
 
 8. Period jitter
@@ -631,7 +679,8 @@ centre has the centre's mean period.
 
 The modulator ``spread`` in ``weyro_ctrl`` drives SPREAD[4:0]. Each level is
 held for D cycles of OSC_CLK and changes only on an OSC_CLK rise, at the
-bottom of the ramp, where an off unit's floating plate sits near VSS. The
+bottom of the ramp, where an off unit's plate sits about 80 mV below VSS
+(section 5.5), so a unit that turns on there moves little charge. The
 profiles are listed below, with A the amplitude in levels.
 
 =============== ==============================================================

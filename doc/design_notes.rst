@@ -742,3 +742,69 @@ thresholds at half the supply, so an input is never unknown, and the bench
 reads clean triangles at every corner (spread bench, ``signoff sim``,
 extracted core). The trim search's co-simulation keeps its bridge, because
 a double count there moves a window's count by one, inside its row.
+
+51. Floating plates of the off units
+====================================
+
+The bottom plate of every switched-off bank, coarse and spread unit floated
+on its switch, whose gate sat at VSS. Only junction and subthreshold leakage
+set the plate's DC level, and the switch's drain junction follows that
+level, so the clock at a fixed code rested on the charge that the off plates
+held: near +0.5 V at the bottom of the ramp after a power-up, near VSS for a
+unit switched off at the bottom of the ramp, and about 0.23 V below VSS once
+leakage had settled them over 3 to 4 ms at 27 C. The own row
+trim_plate_charge adds half the bracketing gap at the kept code to the
+largest move of the clock there between these three charges, each read 20
+to 26 us after its start, with the settled level from runs of the core and
+switches alone until no plate moves by 0.2 mV in 40 us. On the circuit
+before the repair it read 0.51% at tt (range 0 code 58: +0.058%, -0.112% and
+-0.251% against 4.000 MHz, half gap 0.201%), 0.80% at ss_cold (range 0 code
+22: -0.097%, -0.391%, -0.625%, half gap 0.271%) and 0.235% at ff_hot
+(-0.182%, -0.235%, -0.274%, half gap 0.143%) (trimmed bench, ``signoff
+sim``, extracted core). The trimmed bench had passed because every
+run started from RAMP held at 0.2 V and lasted 10 us, so the code was chosen
+and judged with the plates in that one charge.
+
+The cause was repaired at the plate. Each off switch's gate now sits at
+VGK instead of at VSS, through a second inverter per bit whose low rail is
+VGK, ahead of the gate resistor. VGK is the gate level of a diode-connected
+replica of the wide switches fed from PB, so the switch's channel carries a
+set current a unit of width: it pulls the plate down over the top of the
+swing and conducts back at the bottom once the plate drops below VSS, and
+the plate settles where the two balance, about 80 mV below VSS at the
+bottom of the ramp, whatever the current. A 1 pF capacitor holds VGK when a
+switch turns off. A separate keeper transistor at each plate, tried first
+on the core and switches alone with RAMP driven over its span, did the same,
+but its drain junction added about 1.5% to the ramp's charge at range 0
+code 58, which the range margins of the worst pairings could not afford.
+The replica was then set three times over:
+
+* 0.5 uA into 120 um, about 1.5 nA a unit: a power-up settled within 5 us,
+  but the channels' exchange in the turns of the ramp raised the clock by
+  about 0.4% (osc deck at tt, range 0 code 32, against the gate held at
+  VSS), which the model did not carry, and the model bench read -0.60% at
+  range 0 code 0 against the 0.5% row.
+* 0.17 uA into 120 um, about 0.5 nA a unit: the clock settles within 15 us
+  of a power-up at tt (osc deck) and the turns raise it by about 0.2%. The
+  model now counts the charge that the driven core returns in each turn
+  beyond a threshold, and its swept runs start from the plates' settled
+  level, which a run of the core and switches alone finds first: the model
+  bench read -0.10% to -0.03% at tt. The spread bench's sweep mean rose from
+  at most +0.008% to +0.068%, +0.046% and +0.072% at tt, ss_cold and ff_hot
+  (range 0 code 0), within the own row's 0.1%. Reading the mode-off clock
+  5 us after the sweep, once the plates of the bits that its last step turns
+  off have settled, moved it by less than 0.01%.
+* 0.5 uA into 360 um, the same current a unit with a third of VGK's
+  impedance against the gate charge that each step returns: the sweep mean
+  at tt range 0 code 0 fell to +0.049% (spread bench, ``signoff sim``).
+  The rest of the mean's rise was not broken down. The co-simulation steps
+  one level a period, 8 to 17 times as often as the production dwell.
+
+Every bench of the whole circuit starts with RAMP at 0.45 V and the plates
+0.25 V below VSS (benches/plates.inc), from where they settle within 3 us.
+With the second replica trim_plate_charge read 0.197% at tt (+0.071%,
++0.069%, +0.070%, half gap 0.195%), 0.280% at ss_cold (-0.196%, -0.192%,
+-0.192%, half gap 0.277%) and 0.147% at ff_hot (-0.148%, -0.148%, -0.147%,
+half gap 0.146%) (trimmed bench, ``signoff sim``, extracted core). The three
+charges are trap-integrated at a 0.5 ns step; at 0.25 ns the clock moved by
+-0.008% (tt, range 0 code 58, settled).

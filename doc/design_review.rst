@@ -255,6 +255,11 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - risks drift at fs with passives high
      - The delay bench runs in CI with no corners of its own, at sf and fs with passives high and low, -40, 27 and 125 C, 1.62 and 1.98 V, codes 0 and 63 of the fastest and slowest ranges. make crossings runs again on the extracted cells when each drawn block lands.
      - delay bench of signoff run, 20 runs in 279 s: rows missed as in M1, listed as pending.
+   * - T1
+     - Off plates float, so their charge moves the clock at a code by up to 0.47% (ss_cold).
+     - fails trimmed
+     - Off switches held in weak inversion by a replica (design note 51).
+     - trimmed: trim_plate_charge 0.15 to 0.28%. Met.
 
 The bits B0 to B2 sit in a block beside their ports rather than at the array's
 centre, because a route from the centre would load B0 with more than its own

@@ -15,17 +15,19 @@ import spread  # noqa: E402
 T_OFF = 250e-9
 
 
-def record(amplitude=3, share=0.01, skew=1.0, off=8, sweeps=2, before=(), first=0.0):
+def record(amplitude=3, share=0.01, skew=1.0, off=8, sweeps=2, before=(), first=0.0, drift=()):
     """Edges and levels of a clock whose period grows by share a level:
     before, whole triangular sweeps (the first one's end periods longer by
     first, the last one's periods times skew), then off periods at the
-    centre."""
+    centre, the first of them longer by the fractions in drift."""
     sweep = list(spread.spectrum.triangle(amplitude))
     levels = list(before) + sweep * sweeps + [16] * off
     periods = np.array([T_OFF * (1 + share * (level - 16)) for level in levels])
     last = slice(len(before) + (sweeps - 1) * len(sweep), len(before) + sweeps * len(sweep))
     periods[last] *= skew
     periods[len(before) + amplitude - 1] += first
+    start = len(before) + sweeps * len(sweep)
+    periods[start:start + len(drift)] *= 1 + np.array(drift)
     edges = np.concatenate(([1e-6], 1e-6 + np.cumsum(periods)))
     return edges, np.array(levels)
 
@@ -134,3 +136,24 @@ def test_flat_clock_fails():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(measure.MeasureError):
         spread.period_levels(time, np.zeros_like(time), [np.zeros_like(time)] * 5, 1.8)
+
+
+def test_settling_off_periods_are_passed_over():
+    edges, levels = record(off=12, drift=(0.004, 0.002, 0.001))
+    figures = spread.sweep_figures(edges, levels, 3, skip=3)
+    assert figures["freq_off_hz"] == pytest.approx(4e6, rel=1e-9)
+    assert figures["mean_error_pct"] == pytest.approx(0, abs=1e-9)
+    unskipped = spread.sweep_figures(edges, levels, 3)
+    assert unskipped["mean_error_pct"] == pytest.approx(100 * (1 + 0.007 / 6) - 100, rel=1e-6)
+
+
+def test_off_run_shorter_than_skip_and_count_fails():
+    edges, levels = record(off=8)
+    with pytest.raises(measure.MeasureError):
+        spread.sweep_figures(edges, levels, 3, skip=3)
+
+
+def test_skip_covers_the_plates_settling():
+    assert spread.skipped(0.21e-6) == 24
+    assert spread.skipped(0.2e-6) == 25
+    assert spread.skipped(0.5e-6) == 10

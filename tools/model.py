@@ -15,6 +15,7 @@ import numpy as np
 
 import measure
 import period_model
+import plates
 import spectrum
 from netlist import NetlistError, kit_cells
 from trimmed import Bench, BenchError, environment, run_ngspice
@@ -109,6 +110,7 @@ class BlockRuns:
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.loads = wire_loads(top)
+        self.turns = {}
         fixtures = [Path(name).read_text() for name in
                     ("benches/model_blocks.inc", "benches/model_dc.inc",
                      "benches/model_delay.inc", "benches/model_load.inc",
@@ -131,34 +133,60 @@ class BlockRuns:
         log = run_ngspice(run, "deck.spice", self.timeout)
         return run, log
 
+    def settled_plates(self, vdd, v_low, v_high):
+        """Every off plate's voltage at the bottom of the model's swing, once
+        a long run of the core and switches alone, every unit off, has
+        settled it. The swept runs start there."""
+        low, high = v_low - period_model.SWING_MARGIN, v_high + period_model.SWING_MARGIN
+        found, _ = plates.settle(lambda name, title, body: self.run(name, title, body)[1],
+                                 vdd, 0, 0, low, high, "benches/model_bank.inc", spread=0)
+        self.plates = found
+        return found
+
     def swept_core(self, name, title, v_low, v_high, slope, fixed, steps):
         """Core capacitance, rising and falling, from the charge that moves
         RAMP between the thresholds, once for each list of alter lines in
-        steps, after the alter lines in fixed."""
-        corners, rise, fall = period_model.swing(v_low, v_high, slope)
+        steps, after the alter lines in fixed. RAMP starts at the bottom of
+        the swing with the plates where settled_plates left them."""
+        corners, rise, fall = period_model.swing(v_low, v_high, slope,
+                                                 start=v_low - period_model.SWING_MARGIN)
         points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in corners)
         lines = [".include benches/model_bank.inc",
                  f"vramp ramp 0 pwl({points})",
+                 ".ic " + " ".join(f"v({plate})={volts:.6f}" for plate, volts in self.plates.items()),
                  ".options method=gear",
                  ".control",
                  "set num_threads=1",
                  *fixed]
+        # the turns: from the first fall's VL crossing to the second rise's,
+        # and between the second rise's and fall's VH crossings
+        low_turn = (rise[0] - 2 * period_model.SWING_MARGIN / slope, rise[0])
+        high_turn = (rise[1], fall[0])
         for index, settings in enumerate(steps):
             lines += [*settings,
                       f"tran {BANK_STEP:g} {corners[-1][0]:.6e} 0 {BANK_STEP:g}",
                       f"meas tran q_up integ i(vramp) from={rise[0]:.6e} to={rise[1]:.6e}",
                       f"meas tran q_down integ i(vramp) from={fall[0]:.6e} to={fall[1]:.6e}",
-                      f'echo "model_bank: q_up_{index} = $&q_up"',
-                      f'echo "model_bank: q_down_{index} = $&q_down"',
+                      f"meas tran q_low integ i(vramp) from={low_turn[0]:.6e} to={low_turn[1]:.6e}",
+                      f"meas tran q_high integ i(vramp) from={high_turn[0]:.6e} to={high_turn[1]:.6e}",
+                      *[f'echo "model_bank: q_{side}_{index} = $&q_{side}"'
+                        for side in ("up", "down", "low", "high")],
                       "destroy all"]
         lines.append(".endc")
         _, log = self.run(name, title, lines)
         count = len(steps)
         values = parse_values(log, "model_bank:",
-                              [f"q_{side}_{index}" for index in range(count) for side in ("up", "down")])
+                              [f"q_{side}_{index}" for index in range(count)
+                               for side in ("up", "down", "low", "high")])
         swing = v_high - v_low
         caps_up = np.array([-values[f"q_up_{index}"] / swing for index in range(count)])
         caps_down = np.array([values[f"q_down_{index}"] / swing for index in range(count)])
+        # Charge that the source delivers over each turn beyond a threshold,
+        # as the delay runs count their kicks: none for a linear core. The
+        # off plates' channels return at the bottom what they draw over the
+        # rest of the period.
+        self.turns[name] = (np.array([-values[f"q_low_{index}"] for index in range(count)]),
+                            np.array([-values[f"q_high_{index}"] for index in range(count)]))
         return caps_up, caps_down
 
     def bank(self, coarse, vdd, v_low, v_high, slope):
@@ -258,7 +286,9 @@ def blocks_at_corner(runs, jobs, vdd):
     i_charge = float(np.interp(middle, voltage, charge))
     i_discharge = float(np.interp(middle, voltage, discharge))
 
-    # core on the swing, then the load at the slopes of the middle range's code 32
+    # core on the swing from settled plates, then the load at the slopes of
+    # the middle range's code 32
+    runs.settled_plates(vdd, v_low, v_high)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(runs.bank, coarse, vdd, v_low, v_high, i_charge / cap)
                    for coarse, cap in enumerate(SWING_CAPS)]
@@ -281,6 +311,10 @@ def blocks_at_corner(runs, jobs, vdd):
     # range's code 0, so the runs take codes 0 and 32 of each range and the
     # slowest code, and the equation interpolates between them.
     delay_caps = [part[code] for part in caps for code in DELAY_CODES] + [caps[-1][63]]
+    plate_low, plate_high = ([runs.turns[f"bank{coarse}"][side][code]
+                              for coarse in range(period_model.RANGES) for code in DELAY_CODES]
+                             + [runs.turns[f"bank{period_model.RANGES - 1}"][side][63]]
+                             for side in (0, 1))
     load_cap = 0.5 * (load_charge * i_charge + load_discharge * i_discharge) / (v_high - v_low)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         delays = list(pool.map(lambda item: runs.delay(item[0], item[1], load_cap, i_charge, i_discharge,
@@ -294,7 +328,8 @@ def blocks_at_corner(runs, jobs, vdd):
         load_charge=load_charge, load_discharge=load_discharge,
         delay_cap=np.array(delay_caps), delay_high=np.array([d[0] for d in delays]),
         delay_low=np.array([d[1] for d in delays]),
-        kick_high=np.array([d[2] for d in delays]), kick_low=np.array([d[3] for d in delays]),
+        kick_high=np.array([d[2] for d in delays]) + np.array(plate_high),
+        kick_low=np.array([d[3] for d in delays]) + np.array(plate_low),
         bit_cap=period_model.bit_caps(caps),
         switch_resistance=resistance[:SWITCHED],
         spread_cap=spread_bits,
@@ -463,6 +498,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, NetlistError, measure.MeasureError, period_model.ModelError, OSError) as error:
+    except (BenchError, NetlistError, measure.MeasureError, period_model.ModelError, plates.PlateError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

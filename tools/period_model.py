@@ -230,7 +230,10 @@ def load_time(time, voltage, current, sweep_voltage, cell_current, v_low, v_high
     return float(np.sum(0.5 * (share[1:] + share[:-1]) * np.diff(time)))
 
 
-def swing(v_low, v_high, slope, start=0.2, margin=0.03, hold=20e-9):
+SWING_MARGIN = 0.03
+
+
+def swing(v_low, v_high, slope, start=0.2, margin=SWING_MARGIN, hold=20e-9):
     """Corners (time, volts) of a ramp that starts at start, then runs two
     periods between v_low - margin and v_high + margin at slope, and the
     windows (begin, end) in which its second rise and fall cross from one

@@ -19,6 +19,7 @@ from trimmed import Bench, BenchError, conditioned_header, environment, run_ngsp
 ROOT      = Path(__file__).resolve().parent.parent
 MODULATOR = ROOT / "build" / "rtl" / "spread_cosim.vvp"
 BODY      = ROOT / "benches" / "spread.inc"
+PLATES    = ROOT / "benches" / "plates.inc"
 CENTRE    = spectrum.CENTRE
 BITS      = 5
 
@@ -34,6 +35,10 @@ LONGEST = (0.25e-6, 0.50e-6)
 SETTLE    = 1.5e-6
 OFF_COUNT = 6
 SPARE     = 4
+# The last step of a sweep, 15 to 16, turns spread bits 0 to 3 off at the
+# bottom of the ramp, and their plates then settle for about 3 us to the
+# level at which their switches hold them. The mode-off clock is read after.
+OFF_SETTLE = 5e-6
 
 
 def arguments():
@@ -63,10 +68,10 @@ def period_levels(time, clock, pins, vdd):
     return edges, levels
 
 
-def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
+def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT, skip=0):
     """Depth at both ends of the last whole triangular sweep before the mode
     turns off, and the sweep's mean frequency against the mode-off clock
-    that follows it.
+    of off_count periods that follows it, after skip periods at the centre.
 
     The sweep that starts at the first level change is never measured, because the first switching of a unit after power-up also
     moves the charge that its floating plate took at the operating point,
@@ -86,15 +91,16 @@ def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
 
     moved = np.nonzero(levels != centre)[0]
     first = int(moved[0]) if len(moved) else len(levels)
-    found = [index for index in range(first + count + 1, len(levels) - off_count + 1)
-             if np.all(levels[index:index + off_count] == centre)
+    held = skip + off_count
+    found = [index for index in range(first + count + 1, len(levels) - held + 1)
+             if np.all(levels[index:index + held] == centre)
              and np.array_equal(levels[index - count:index], expected)]
     if not found:
         raise measure.MeasureError(f"no whole triangular sweep of amplitude {amplitude} after the one that "
-                                   f"starts at the first level change, followed by {off_count} periods at the centre")
+                                   f"starts at the first level change, followed by {held} periods at the centre")
     off = found[0]
     begin = off - count
-    period_off = float(np.mean(periods[off:off + off_count]))
+    period_off = float(np.mean(periods[off + skip:off + held]))
 
     sweep_periods = periods[begin:off]
     fast = sweep_periods[list(expected).index(centre - amplitude)]
@@ -109,13 +115,18 @@ def sweep_figures(edges, levels, amplitude, centre=CENTRE, off_count=OFF_COUNT):
 # Runs
 # ---------------------------------------------------------------------------
 
+def skipped(period):
+    """Mode-off periods passed over while the plates settle."""
+    return int(np.ceil(OFF_SETTLE / period - 1e-9))
+
+
 def record(amplitude, period):
     """Time at which the mode turns off, after the first sweep at the
     longest period, and the stop time: the sweep then running, at up to 4%
-    slower, the mode-off periods and a few spare periods."""
+    slower, the settling and mode-off periods and a few spare periods."""
     sweep = 4 * amplitude * period * 1.04
     t_off = SETTLE + sweep + SPARE * period
-    return t_off, t_off + sweep + (OFF_COUNT + SPARE) * period
+    return t_off, t_off + sweep + (skipped(period) + OFF_COUNT + SPARE) * period
 
 
 def deck(bench, coarse, code, t_off, t_stop, step):
@@ -127,12 +138,13 @@ def deck(bench, coarse, code, t_off, t_stop, step):
               "vsupply vdd 0 {vdd}",
               "vbench vddb 0 {vdd}",
               ".options method=gear",
-              ".ic v(xdut.ramp)=0.2",
+              f".include {PLATES}",
               f'.model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR}"] delay=0.1n',
               f".include {BODY}",
               "",
               ".control",
               "set num_threads=1",
+              "set numdgt=15",
               "save v(clk) v(spread0) v(spread1) v(spread2) v(spread3) v(spread4)",
               f"tran {step:g} {t_stop:.6e} 0 {step:g}",
               "wrdata spread.txt v(clk) v(spread0) v(spread1) v(spread2) v(spread3) v(spread4)",
@@ -157,7 +169,7 @@ def run_point(bench, options, coarse, code, period, temp, vdd):
     try:
         time, (clock, *pins) = measure.read_wrdata(waveform, count=1 + BITS)
         edges, levels = period_levels(time, clock, pins, vdd)
-        figures = sweep_figures(edges, levels, amplitude)
+        figures = sweep_figures(edges, levels, amplitude, skip=skipped(period))
     except measure.MeasureError as error:
         raise BenchError(f"{run.name}: {error}") from None
     print(f"{run.name}: A = {amplitude}, off {figures['freq_off_hz'] / 1e6:.5f} MHz, ends "

@@ -106,7 +106,8 @@ class Bench:
         self.top = Path(options.top).resolve()
         self.harness = Path(options.harness).resolve()
         self.model_bank = Path(__file__).resolve().parent.parent / "benches" / "model_bank.inc"
-        for path in (self.netlist, self.top, self.harness, self.model_bank):
+        self.plates_start = Path(__file__).resolve().parent.parent / "benches" / "plates.inc"
+        for path in (self.netlist, self.top, self.harness, self.model_bank, self.plates_start):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
 
@@ -126,9 +127,9 @@ class Bench:
 
     def deck(self, coarse, code, temp, vdd, ic=None, method="gear", step=None, stop=None):
         """The whole circuit at one code; ic starts it, by default with RAMP
-        at 0.2 V."""
+        below VL and the off plates just below their settled level."""
         options = self.options
-        ic = ic or ".ic v(xdut.ramp)=0.2"
+        ic = ic or f".include {self.plates_start}"
         step = options.step if step is None else step
         stop = options.stop if stop is None else stop
         lines = self.includes(f"* weyro trimmed bench, range {coarse} code {code} at {temp} C and {vdd} V")
@@ -143,6 +144,7 @@ class Bench:
                   "",
                   ".control",
                   "set num_threads=1",
+                  "set numdgt=15",
                   f"save v({options.clock})",
                   f"tran {step:g} {stop:g} 0 {step:g}",
                   f"wrdata clock.txt v({options.clock})",
