@@ -4,8 +4,10 @@
 * The deck supplies vddb, the pin sources vtin0 to vtin5, vtinc0, vtinc1 and
 * vtsp0 to vtsp4 (a low input sets the pin, and the spread pins start at the
 * centre code 16), vramp driving RAMP of the core under test and vtiming
-* driving the timing capacitor alone, each with ac 1.
+* driving the timing capacitor alone, each on one ramp that rises a second
+* time from v_from at t_from to v_to at t_to, and the stop time t_stop.
 
+.options method=gear
 .control
 set num_threads=1
 op
@@ -32,9 +34,11 @@ while range < 3
       alter vtin$&bit dc = $&level
       let bit = bit + 1
     end
-    ac lin 1 4meg 4meg
-    let now = -imag(i(vramp)) / (2 * pi * 4e6)
-    let alone = -imag(i(vtiming)) / (2 * pi * 4e6)
+    tran 0.5n $&t_stop 0 0.5n
+    meas tran q_now integ i(vramp) from=$&t_from to=$&t_to
+    meas tran q_alone integ i(vtiming) from=$&t_from to=$&t_to
+    let now = -q_now / (v_to - v_from)
+    let alone = -q_alone / (v_to - v_from)
     set here = $curplot
     setplot const
     let slot = 64 * range + code
@@ -68,8 +72,9 @@ while spread < 32
     alter vtsp$&bit dc = $&level
     let bit = bit + 1
   end
-  ac lin 1 4meg 4meg
-  let now = -imag(i(vramp)) / (2 * pi * 4e6)
+  tran 0.5n $&t_stop 0 0.5n
+  meas tran q_now integ i(vramp) from=$&t_from to=$&t_to
+  let now = -q_now / (v_to - v_from)
   set here = $curplot
   setplot const
   let spread_caps[spread] = {$here}.now

@@ -13,7 +13,10 @@ separate steps, and it carries its own mismatch. The figures below come from
 one run of ``make crossings`` with ``CROSSINGS_JOBS=7`` (tools/crossings.py
 through tools/pairing_run.py, 139 runs, none failed) on the design with
 the spread bank in the core, its code at the centre, 9.64 um plates and
-coarse capacitors of 62 units. The core is simulated from its extraction (``signoff extract``) and every other
+coarse capacitors of 62 units, before the off switches' gates were held at
+VGK (design note 51); ``make crossings`` has not run on the circuit since,
+and from that change its trimmed runs at the ten pairings also start from
+the off plates' three charges. The core is simulated from its extraction (``signoff extract``) and every other
 block from its schematic. The run takes about 42 minutes on 7 cores and is
 not part of CI. The range and overlap figures at the six pairings of tt, ss
 and ff are also a CI figure, through the pairing bench of ``signoff run``.

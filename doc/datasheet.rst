@@ -136,24 +136,24 @@ several values at a corner, the worst is given.
 ================================= ============== ========= ========= ========= =========
 Row                               Limit          tt        ss_cold   ff_hot    State
 ================================= ============== ========= ========= ========= =========
-Trimmed frequency error           within 0.5%    +0.12%    -0.07%    -0.10%    met
-Range 0 code 0 above 4 MHz        at least 2%    31.5%     13.4%     63.0%     met
+Trimmed frequency error           within 0.5%    +0.16%    -0.09%    -0.06%    met
+Range 0 code 0 above 4 MHz        at least 2%    31.6%     13.3%     63.2%     met
 Range 2 code 63 below 4 MHz       at least 2%    34.2%     46.7%     12.7%     met
-Drift, -40 to 125 C               within 3%      -1.26%    -1.18%    -1.11%    met
-Supply, 1.62 and 1.98 V           within 1%      -0.40%    -0.73%    +0.15%    met
+Drift, -40 to 125 C               within 3%      -1.24%    -1.22%    -1.12%    met
+Supply, 1.62 and 1.98 V           within 1%      -0.38%    -0.73%    +0.16%    met
 Monotonic (model)                 1              1         1         1         met
 Largest step (model)              at most 0.8%   0.56%     0.62%     0.48%     met
-Supply current                    at most 90 uA  76.5 uA                       met
+Supply current                    at most 90 uA  77.3 uA                       met
 OTA loop phase margin             at least 55    68.2 deg  72.5 deg  65.7 deg  met
-Frequency at range 0 code 32      3.4 to 4.6 MHz 4.483 MHz                     met
+Frequency at range 0 code 32      3.4 to 4.6 MHz 4.485 MHz                     met
 Trim search finishes (co-sim.)    1              1         1         1         met
-Error at the searched code        within 12.5%   +2.85%    +6.56%    +2.12%    met
-Start-up settling                 at most 20 us  4.6 us    8.7 us    3.0 us    met
-Model agreement                   within 0.5%    -0.10%    -0.12%    -0.11%    met
-Range 0 code 0, 8 samples         at least 2%    30.2%                         met
+Error at the searched code        within 12.5%   +3.04%    +2.53%    +2.68%    met
+Start-up settling                 at most 20 us  4.6 us    8.7 us    3.2 us    met
+Model agreement                   within 0.5%    -0.11%    -0.19%    +0.10%    met
+Range 0 code 0, 8 samples         at least 2%    30.3%                         met
 Range 2 code 63, 8 samples        at least 2%    32.8%                         met
-Drift (stretch)                   within 1%      -1.26%    -1.18%    -1.11%    missed
-Period jitter (stretch, estimate) at most 100 ps 306 ps    337 ps    299 ps    missed
+Drift (stretch)                   within 1%      -1.24%    -1.22%    -1.12%    missed
+Period jitter (stretch, estimate) at most 100 ps 305 ps    336 ps    300 ps    missed
 ================================= ============== ========= ========= ========= =========
 
 The supply current and the frequency at range 0 code 32 are specified at tt
@@ -187,10 +187,11 @@ The design's own rows hold the margins that the rows above rest on.
 ================================== ============== ========= ========= ========= =========
 Own row                            Limit          tt        ss_cold   ff_hot    State
 ================================== ============== ========= ========= ========= =========
-Half the bracketing gap            at most 0.5%   0.20%     0.27%     0.14%     met
-Overlap of adjacent ranges         at least 0     0.43%     0.46%     0.38%     met
-VL at the trip, against static     within 1 mV    -0.16 mV  -0.09 mV  -0.42 mV  met
-VH at the trip, against static     within 1 mV    +0.25 mV  +0.14 mV  +0.37 mV  met
+Half the bracketing gap            at most 0.5%   0.20%     0.27%     0.15%     met
+Half gap and plates' charge move   at most 0.5%   0.20%     0.27%     0.15%     met
+Overlap of adjacent ranges         at least 0     0.42%     0.45%     0.40%     met
+VL at the trip, against static     within 1 mV    -0.16 mV  -0.07 mV  -0.41 mV  met
+VH at the trip, against static     within 1 mV    +0.25 mV  +0.13 mV  +0.37 mV  met
 OTA output margin, 1.62/1.98 V     at least 0.1 V 0.25 V    0.33 V    0.16 V    met
 Loop DC gain, 1.62/1.98 V          at least 40 dB 43.1 dB   45.0 dB   37.6 dB   missed
 cmp_high offset, -40 to 125 C      within 1 mV    +0.38 mV  +0.36 mV  +0.26 mV  met
@@ -212,12 +213,12 @@ of ``signoff run``). Its figures at each pairing are in section 5.2.
 ================================== ============== ========= ======================== =========
 Own row                            Limit          Figure    Worst pairing            State
 ================================== ============== ========= ======================== =========
-Range 0 code 0 above 4 MHz         at least 2%    6.49%     ff, passives high        met
-Range 2 code 63 below 4 MHz        at least 2%    6.75%     ss, passives low         met
+Range 0 code 0 above 4 MHz         at least 2%    6.66%     ff, passives high        met
+Range 2 code 63 below 4 MHz        at least 2%    6.76%     ss, passives low         met
 Overlap of adjacent ranges         at least 0     0.37%     worst pairing and pair   met
 ================================== ============== ========= ======================== =========
 
-Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.11%
+Over 30 fixed-seed mismatch samples at tt, range 0 code 0 spreads by 1.10%
 and range 2 code 63 by 1.16% (sigma over mean, range bench). The goals charge
 three of these sigmas against the worst margins. The following table gives
 the result.
@@ -227,8 +228,8 @@ Goal                                            Limit        Figure    State
 =============================================== ============ ========= =========
 Range 0 code 0, worst locked corner, less 3σ    at least 2%  10.05%    met
 Range 2 code 63, worst locked corner, less 3σ   at least 2%  9.19%     met
-Range 0 code 0, worst pairing, less 3σ          at least 2%  3.17%     met
-Range 2 code 63, worst pairing, less 3σ         at least 2%  3.28%     met
+Range 0 code 0, worst pairing, less 3σ          at least 2%  3.37%     met
+Range 2 code 63, worst pairing, less 3σ         at least 2%  3.29%     met
 =============================================== ============ ========= =========
 
 5. Trim
@@ -269,7 +270,7 @@ The largest step between neighbouring codes of any range is 0.62% (model,
 ss_cold). A die therefore lies at most 0.31% from 4.000 MHz at its nearer
 code, before the count's own resolution of 0.05%, whatever charge its off
 units' plates held when it was trimmed, since the clock at a code moves by
-no more than 0.004% between those charges once started (section 5.5). The
+no more than 0.001% between those charges once started (section 5.5). The
 trimmed bench reads half the bracketing gap as at most 0.27% on the
 transistors (ss_cold).
 
@@ -404,8 +405,9 @@ down over the top of the swing and conducts back at the bottom, and the
 plate settles where the two balance, about 80 mV below VSS at the bottom of
 the ramp at every corner and temperature, whatever the current. A plate
 leaves any charge that it holds, after a power-up or a switch-off, within
-about 15 us (startup and trimmed benches, tt), so a code keeps one clock in
-the trim search and in use. The channels' exchange in the turns of the ramp
+about 15 us (the whole circuit from an operating point with RAMP at 0 V,
+tt, schematic core), so a code keeps one clock in the trim search and in
+use. The channels' exchange in the turns of the ramp
 raises the clock by about 0.2%, at trim and in use alike, and the model
 counts it (section 7).
 
@@ -414,19 +416,19 @@ three charges of the off plates (after a power-up, RAMP at 0 V; after a
 switch-off at the bottom of the ramp, RAMP held just below VL; and settled
 by a run of the core and switches alone), reads each clock 20 to 26 us after
 its start, and adds the largest move between them to half the bracketing
-gap. The following table gives it (trimmed bench, ``signoff sim``, extracted
-core).
+gap. The following table gives it (trimmed bench of ``signoff run``,
+extracted core).
 
 =========== ============ ===================== ============= ============
 Corner      Kept code    Clock at the three    Half the gap  Row, at most
                          charges                             0.5%
 =========== ============ ===================== ============= ============
-tt          range 0, 58  +0.071%, +0.069%,     0.195%        0.197%
-                         +0.070%
-ss_cold     range 0, 22  -0.196%, -0.192%,     0.277%        0.280%
-                         -0.192%
-ff_hot      range 2, 12  -0.148%, -0.148%,     0.146%        0.147%
-                         -0.147%
+tt          range 0, 58  +0.066%, +0.067%,     0.196%        0.197%
+                         +0.067%
+ss_cold     range 0, 22  -0.177%, -0.176%,     0.274%        0.274%
+                         -0.177%
+ff_hot      range 2, 12  -0.152%, -0.153%,     0.147%        0.147%
+                         -0.152%
 =========== ============ ===================== ============= ============
 
 The clocks are trap-integrated at a 0.5 ns step, whose halving moves them by
@@ -453,27 +455,29 @@ The drift against 27 C is given below (extracted core, trimmed bench).
 =========== ========= ========= ========= =========
 Corner      -40 C     0 C       85 C      125 C
 =========== ========= ========= ========= =========
-tt          -0.71%    -0.13%    -0.44%    -1.26%
-ss_cold     -0.77%    -0.16%    -0.37%    -1.18%
-ff_hot      -1.11%    -0.27%    -0.15%    -0.73%
+tt          -0.71%    -0.12%    -0.43%    -1.24%
+ss_cold     -0.77%    -0.16%    -0.39%    -1.22%
+ff_hot      -1.12%    -0.28%    -0.14%    -0.71%
 =========== ========= ========= ========= =========
 
-The binding row of 3% holds with a margin of 1.7%. The stretch row of 1% is
-missed at all three corners, by up to 0.26%. At the ten pairings of tt, ss,
+The binding row of 3% holds with a margin of 1.8%. The stretch row of 1% is
+missed at all three corners, by up to 0.24%. At the ten pairings of tt, ss,
 ff, sf and fs with passives high and low the trimmed die drifts by at most
 -1.25% (sf with passives high, 125 C), and 40 mismatch samples at five
 pairings by at most -1.75% (``make crossings``, extracted core, recorded in
-the corner crossings document). The drift rests on the loop delay, which
+the corner crossings document, on the circuit before the off switches'
+gate level of section 5.5). The drift rests on the loop delay, which
 still rises hot (section 6.5), and on the two legs' bodies, with only 11% of
 RH in heads (section 6.4).
 
 6.2 Supply
 ----------
 
-At 27 C the trimmed frequency moves by -0.40% and +0.33% at tt, -0.73% and
-+0.50% at ss_cold, and -0.06% and +0.15% at ff_hot, at 1.62 and 1.98 V
-against 1.8 V (extracted core, trimmed bench). The crossing runs read at most
--0.73% at the ten pairings (ss with passives high) and -0.77% over the
+At 27 C the trimmed frequency moves by -0.38% and +0.33% at tt, -0.73% and
++0.50% at ss_cold, and -0.06% and +0.16% at ff_hot, at 1.62 and 1.98 V
+against 1.8 V (extracted core, trimmed bench). The crossing runs, on the
+circuit before the gate level of section 5.5, read at most -0.73% at the ten
+pairings (ss with passives high) and -0.77% over the
 mismatch samples. At 1.62 V the charge source has less headroom at the top of
 the ramp, where VH now sits near 1.04 V, and the loop delay grows by up to
 1.07 ns (section 6.5).
@@ -481,10 +485,11 @@ the ramp, where VH now sits near 1.04 V, and the loop delay grows by up to
 6.3 Supply current
 ------------------
 
-The macro draws 76.5 uA at tt, 1.8 V and 27 C at range 0 code 32 (extracted
-core, osc bench), against the 90 uA limit. The limit applies at typical only.
+The macro draws 77.3 uA at tt, 1.8 V and 27 C at range 0 code 32 (extracted
+core, osc bench), of which the off switches' gate level takes 0.5 uA, against the 90 uA limit. The limit applies at typical only.
 Low passives raise every bias current, and the crossing runs read 94.8 uA at
-ss with passives low at 27 C and 1.8 V.
+ss with passives low at 27 C and 1.8 V, on the circuit before the gate level
+of section 5.5, which adds 0.5 uA.
 
 6.4 Head resistance
 -------------------
@@ -521,7 +526,8 @@ Kit's commented coefficient              -2.56%    -0.61%    -0.68%    -2.64%
 
 Each model holds the binding 3% row, the worst at -2.64% with the commented heads at 125 C. At sf with
 passives high, the worst drift pairing, the three models read -1.25%, -2.55%
-and -2.69% (``make crossings``). The heads are no lever for the stretch
+and -2.69% (``make crossings``, before the gate level of section 5.5). The
+heads are no lever for the stretch
 row, which the body's and the commented models miss.
 
 6.5 Loop delay
@@ -538,7 +544,7 @@ bench of ``signoff run``).
 ========================================== ========== ================================== =========
 Figure                                     Limit (ns) Worst                              State
 ========================================== ========== ================================== =========
-Movement from 27 C over -40 to 125 C       within 1   +2.17 ns, sf high, code 0, 125 C   missed
+Movement from 27 C over -40 to 125 C       within 1   +1.93 ns, sf high, code 0, 125 C   missed
 Movement from 1.8 V at 1.62 and 1.98 V     within 0.5 +1.07 ns, sf low, code 63, 1.62 V  missed
 ========================================== ========== ================================== =========
 
@@ -583,19 +589,22 @@ tdH, tdL, QH, QL       comparators, latch, clock buffer and ramp cell on an idea
 Ron_b                  switches, DC drop at 1 uA
 ====================== ==========================================================
 
-The block figures at each corner are listed below (model bench).
+The block figures at each corner are listed below (model bench of ``signoff run``,
+extracted core). QH and QL hold the core's own turn charges.
 
 ================================ ========== ========== ==========
 Figure                           tt         ss_cold    ff_hot
 ================================ ========== ========== ==========
-VL                               0.422 V    0.394 V    0.462 V
-VH                               0.852 V    0.797 V    0.892 V
-Core at range 0 code 0           1.734 pF   1.900 pF   1.578 pF
-Core at range 2 code 63          3.867 pF   4.493 pF   3.308 pF
-Load time, rising                9.39 ns    10.36 ns   8.66 ns
-Load time, falling               10.70 ns   11.68 ns   9.62 ns
-tdH at range 0 code 0            9.16 ns    10.36 ns   8.82 ns
-tdL at range 0 code 0            7.28 ns    7.83 ns    7.28 ns
+VL                               0.602 V    0.562 V    0.659 V
+VH                               1.031 V    0.960 V    1.086 V
+Core at range 0 code 0           1.650 pF   1.812 pF   1.501 pF
+Core at range 2 code 63          3.810 pF   4.443 pF   3.250 pF
+Load time, rising                10.25 ns   11.25 ns   9.23 ns
+Load time, falling               10.73 ns   11.59 ns   9.76 ns
+tdH at range 0 code 0            9.23 ns    9.93 ns    8.88 ns
+tdL at range 0 code 0            7.40 ns    8.50 ns    6.80 ns
+QH at range 0 code 0             8.82 fC    6.52 fC    11.26 fC
+QL at range 0 code 0             -10.02 fC  -8.14 fC   -14.34 fC
 ================================ ========== ========== ==========
 
 The model is compared with the whole circuit on the transistors (extracted
@@ -606,9 +615,9 @@ transistors.
 ======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
 Corner  0/0      0/31     0/32     0/63     1/0      1/31     1/32     1/63     2/0      2/31     2/32     2/63
 ======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
-tt      -0.16%   -0.15%   -0.14%   -0.13%   -0.13%   -0.11%   -0.11%   -0.09%   -0.09%   -0.08%   -0.08%   -0.07%
-ss_cold -0.16%   -0.13%   -0.13%   -0.11%   -0.11%   -0.09%   -0.09%   -0.07%   -0.08%   -0.07%   -0.06%   -0.06%
-ff_hot  -0.08%   -0.06%   -0.07%   -0.06%   -0.07%   -0.07%   -0.07%   -0.07%   -0.07%   -0.07%   -0.06%   -0.06%
+tt      -0.10%   -0.11%   -0.10%   -0.04%   -0.05%   -0.06%   -0.06%   -0.03%   -0.04%   -0.05%   -0.05%   -0.05%
+ss_cold -0.18%   -0.19%   -0.18%   -0.10%   -0.10%   -0.10%   -0.09%   -0.06%   -0.05%   -0.06%   -0.05%   -0.04%
+ff_hot  -0.08%   -0.02%   -0.07%   +0.10%   +0.01%   +0.03%   -0.01%   +0.08%   +0.01%   +0.03%   -0.01%   -0.03%
 ======= ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ======== ========
 
 Column headings give range and code. The model leaves out the kick of each
@@ -738,20 +747,25 @@ sweep (model and spread benches of ``signoff run``, extracted core).
 Corner      Model, ends (%)        Co-simulation, ends    Co-simulation,
                                    (%)                    sweep mean (%)
 =========== ====================== ====================== ==================
-tt          +3.07 to +3.35,        +3.35 and -3.13,       +0.006, +0.001
-            -3.07 to -3.35         +3.27 and -3.07
-ss_cold     +3.27 to +3.81,        +3.82 and -3.55,       +0.003, +0.001
-            -3.27 to -3.81         +3.48 and -3.26
-ff_hot      +2.68 to +3.01,        +2.84 and -2.68,       +0.008, +0.005
-            -2.68 to -3.01         +3.00 and -2.83
+tt          +3.07 to +3.35,        +3.35 and -3.13,       +0.049, +0.027
+            -3.07 to -3.35         +3.28 and -3.03
+ss_cold     +3.28 to +3.81,        +3.83 and -3.54,       +0.043, +0.024
+            -3.28 to -3.81         +3.49 and -3.24
+ff_hot      +2.67 to +3.05,        +2.83 and -2.69,       +0.056, +0.040
+            -2.67 to -3.05         +3.01 and -2.76
 =========== ====================== ====================== ==================
 
 Every end lies within the own rows of 2.5 to 4%, and every sweep's mean
-frequency within 0.01% of the mode-off frequency (row 0.1%). The fast end
-reads more than the slow one, because the period is linear in the units. The
-co-simulation runs the triangle from reset and measures the second whole
-sweep, since the first switching of a unit after power-up also moves the
-charge that its floating plate took at the operating point (design note 47).
+frequency lies 0.02 to 0.06% above the mode-off frequency (row 0.1%). The
+fast end reads more than the slow one, because the period is linear in the
+units. The co-simulation runs the triangle from reset, measures the second
+whole sweep, since the first switching of a unit after its start also moves
+the charge that its plate took at the operating point (design note 47), and
+reads the mode-off clock 5 us after the sweep, once the plates of the bits
+that its last step turns off have settled. It steps one level a period, 8
+to 17 times as often as the production dwell; each step returns a switch's
+gate charge to VGK, which accounts for part of the mean's offset (design
+note 51).
 
 10.4 Spectrum
 -------------
@@ -840,13 +854,14 @@ CI prints (``make pending``).
   nominal and high passives (crossing runs). The row is out of reach after
   three recorded attempts (design notes, section 13). The phase margin and
   every frequency row are met there.
-* The loop delay moves by up to +2.17 ns over temperature and +1.07 ns over
+* The loop delay moves by up to +1.93 ns over temperature and +1.07 ns over
   supply against the own rows of 1 and 0.5 ns, and by +1.69 to +3.07 ns and
-  +0.84 to +1.31 ns in eight mismatch samples (section 6.5). Both rows are missed after three
+  +0.84 to +1.31 ns in eight mismatch samples of the circuit before the gate
+  level of section 5.5 (section 6.5). Both rows are missed after three
   recorded attempts.
-* The drift stretch row (1%) is missed by up to 0.26% at the three corners
+* The drift stretch row (1%) is missed by up to 0.24% at the three corners
   and at six of the ten pairings (section 6.1).
-* The period jitter estimate misses its stretch row, 299 to 337 ps against
+* The period jitter estimate misses its stretch row, 300 to 336 ps against
   100 ps (section 8).
 * The pseudo-random spread profile reads 6.9 to 11.5 dB of peak reduction at
   the fundamental against the triangle's 10 dB, a stretch figure (section

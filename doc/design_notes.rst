@@ -808,3 +808,27 @@ With the second replica trim_plate_charge read 0.197% at tt (+0.071%,
 half gap 0.146%) (trimmed bench, ``signoff sim``, extracted core). The three
 charges are trap-integrated at a 0.5 ns step; at 0.25 ns the clock moved by
 -0.008% (tt, range 0 code 58, settled).
+
+The core's bank bench then read bank_monotonic 0 at ff_hot: its AC run at
+4 MHz held RAMP and so every off plate at VSS, where the off channel, with
+no drain-source voltage, conducts most, and read one step of range 0 as
+-0.048% (core bank bench, ``signoff run`` of the clean clone). At 40 MHz it
+still read bit 0's step at range 0 as -0.9 fF, where an ideal source in
+place of the replica's VGK gave +9 fF; that part was not broken down. The model's
+runs on a driven ramp, where the plates swing, stayed monotonic at every
+corner. The bank bench now takes the capacitance from the charge of a
+driven ramp between 0.60 and 1.05 V on the oscillator's swing, the plates
+started at their settled level, as the model does, and reads monotonic at
+tt, ss_cold and ff_hot (core bank bench, ``signoff sim``). At tt its steps
+range from 0.98 to 1.04 times their mean and at ff_hot from 0.92 to 1.47,
+against 0.98 to 1.05 at tt before. The narrow switches of bits 0 to 2
+carry more current a unit than the wide ones when fast and hot (2.8 against
+1.8 nA a unit at ff and 125 C for the first replica), the likely cause,
+which was not isolated. The largest step stays at 0.48% there (model).
+
+With the replica of 0.5 uA into 360 um, the clean-clone CI run read
+trim_plate_charge 0.197% at tt (+0.066%, +0.067%, +0.067%, half gap 0.196%),
+0.274% at ss_cold (-0.177%, -0.176%, -0.177%, half gap 0.274%) and 0.147% at
+ff_hot (-0.152%, -0.153%, -0.152%, half gap 0.147%), the spread sweep means
++0.024% to +0.056%, and model agreement -0.19% to +0.10% (trimmed, spread
+and model benches of ``signoff run``, extracted core).

@@ -259,7 +259,7 @@ from one run of ``signoff run signoff/weyro.toml`` with the core extracted.
      - Off plates float, so their charge moves the clock at a code by up to 0.47% (ss_cold).
      - fails trimmed
      - Off switches held in weak inversion by a replica (design note 51).
-     - trimmed: trim_plate_charge 0.15 to 0.28%. Met.
+     - trimmed: trim_plate_charge 0.15 to 0.27%. Met.
 
 The bits B0 to B2 sit in a block beside their ports rather than at the array's
 centre, because a route from the centre would load B0 with more than its own

@@ -60,11 +60,18 @@ ms1 s1  gs1 0 0 switch w=1000u l=1u
 ms2 s2  gs2 0 0 switch w=1000u l=1u
 ms3 s3  gs3 0 0 switch w=1000u l=1u
 ms4 s4  gs4 0 0 switch w=1000u l=1u
+.param t_half = {{0.55 / 3.5e6}}
+.param t_stop = {{20n + 3 * t_half}}
+.csparam t_from = {{20n + 2 * t_half + 0.05 / 3.5e6}}
+.csparam t_to   = {{20n + 2 * t_half + 0.50 / 3.5e6}}
+.csparam t_stop = {{t_stop}}
+.csparam v_from = 0.60
+.csparam v_to   = 1.05
 xcore   ramp 0 b0 b1 b2 b3 b4 b5 bc0 bc1 s0 s1 s2 s3 s4 core
-vramp   ramp 0 dc 0.6 ac 1
+vramp   ramp 0 pwl(0 0.55 20n 0.55 {{20n + t_half}} 1.10 {{20n + 2 * t_half}} 0.55 {{t_stop}} 1.10)
 xtiming timing 0 timing timing timing timing timing timing timing timing
 +       timing timing timing timing timing core
-vtiming timing 0 dc 0.6 ac 1
+vtiming timing 0 pwl(0 0.55 20n 0.55 {{20n + t_half}} 1.10 {{20n + 2 * t_half}} 0.55 {{t_stop}} 1.10)
 .include {sweep}
 .end
 """

@@ -98,11 +98,12 @@ def test_loop_line_fails_on_a_missing_or_garbled_figure(output):
 
 
 TRIMMED_LINE = ("range 0 code 15, freq_mhz=4.00100, freq_error_pct=+0.0250, half_step_pct=0.2000, "
-                "drift_pct {drift}, supply_dev_pct {supply}")
+                "plate_error_pct={plate:.4f}, drift_pct {drift}, supply_dev_pct {supply}")
 
 
-def trimmed_text(drift, supply):
+def trimmed_text(drift, supply, plate=0.2):
     return TRIMMED_LINE.format(
+        plate=plate,
         drift=", ".join(f"{value:+.3f} at {temp} C" for temp, value in zip((-40, 0, 85, 125), drift)),
         supply=", ".join(f"{value:+.3f} at {vdd} V" for vdd, value in zip((1.62, 1.98), supply)))
 
@@ -126,7 +127,24 @@ def test_goal_lines_count_the_misses():
     assert lines[0].startswith("goal drift of the nominal die within +-2.25 % (own goal): missed by 1 of 2, worst -2.400")
     assert "drift of every mismatch sample within +-3 %: missed by 1 of 1, worst -3.200" in lines[1]
     assert "supply movement of every mismatch sample within +-1 %: missed by 1 of 1, worst -1.200" in lines[2]
-    assert len(lines) == 3
+    assert lines[3].startswith("goal trimmed error with the plates' charge of the nominal die within 0.5 % "
+                               "(own row): met, worst +0.200")
+    assert len(lines) == 4
+
+
+@pytest.mark.parametrize("plates, expected", [((0.55, 0.2), ("missed by 1 of 2", "+0.550")),
+                                              ((0.2, 0.55), ("missed by 1 of 2", "+0.550"))])
+def test_plate_goal_takes_the_worst_run_in_both_orders(plates, expected):
+    runs = [crossings.Run("trimmed", "tt", "high", 27, 1.8),
+            crossings.Run("trimmed", "fs", "high", 27, 1.8)]
+    results = [(trimmed_text((-0.5, 0, -0.3, -1.0), (-0.4, 0.3), plate), None) for plate in plates]
+    line = [line for line in crossings.goal_lines(runs, results) if "plates' charge" in line][0]
+    assert expected[0] in line and f"worst {expected[1]}" in line
+
+
+def test_plate_of_a_line_without_it_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.plate_of("range 0 code 15, freq_mhz=4.00100, half_step_pct=0.2000")
 
 
 def test_goal_lines_fail_on_a_line_without_drift():
@@ -212,12 +230,13 @@ def test_no_run_left_fails(capsys):
 def test_trimmed_line_gives_every_figure():
     line = crossings.trimmed_line(pairing_run.figures(TRIMMED_OUT))
     assert line == ("range 1 code 12, probe0_mhz=4.61220, probe1_mhz=3.80017, freq_mhz=3.99811, "
-                    "freq_error_pct=-0.0473, half_step_pct=0.1612, "
+                    "freq_error_pct=-0.0473, half_step_pct=0.1612, plate_error_pct=0.1623, "
                     "drift_pct -0.412 at -40 C, -0.205 at 0 C, +0.338 at 85 C, -1.210 at 125 C, "
                     "supply_dev_pct -0.314 at 1.62 V, +0.188 at 1.98 V")
 
 
-@pytest.mark.parametrize("cut", ["freq_mhz = 3.99811\n", "drift_pct = 0.3377\n", "code = 12\n"])
+@pytest.mark.parametrize("cut", ["freq_mhz = 3.99811\n", "drift_pct = 0.3377\n", "code = 12\n",
+                                 "plate_error_pct = 0.1623\n"])
 def test_trimmed_line_missing_a_figure_fails(cut):
     with pytest.raises((crossings.CrossingError, pairing_run.PairingError)):
         crossings.trimmed_line(pairing_run.figures(TRIMMED_OUT.replace(cut, "")))
@@ -249,3 +268,11 @@ def test_crash_in_one_run_fails_that_run(monkeypatch, capsys):
     monkeypatch.setattr(crossings, "one", lambda run: 1 / 0)
     assert crossings.main(["--only", "loop", "--crossings", "ss_nom_m40c_1.62v"]) != 0
     assert "FAILED, ZeroDivisionError" in capsys.readouterr().out
+
+
+def test_trimmed_line_of_a_sample_without_plate_runs():
+    text = "".join(line + "\n" for line in TRIMMED_OUT.splitlines() if not line.startswith(("plate", "charge")))
+    line = crossings.trimmed_line(pairing_run.figures(text), plates=0)
+    assert "plate_error_pct" not in line and line.endswith("+0.188 at 1.98 V")
+    with pytest.raises(crossings.CrossingError):
+        crossings.trimmed_line(pairing_run.figures(TRIMMED_OUT), plates=0)

@@ -52,11 +52,13 @@ LOOP_PAIRING      = "sf_high"
 DRIFT_GOAL   = 2.25
 DRIFT_LIMIT  = 3.0
 SUPPLY_LIMIT = 1.0
+PLATE_LIMIT  = 0.5
 LOOP_LIMITS  = {"delay_temp_ns": 1.0, "delay_supply_ns": 0.5}
 
 # Rough length of one run in microseconds of the whole circuit, used only to
-# start the longest runs first. A trimmed bench is about sixteen 10 us runs.
-LENGTH = {TRIMMED: 160, MISMATCH: 160, HEADS: 160, LOOP: 100, "overlap": 56, "range": 28, "trip": 20,
+# start the longest runs first. A trimmed bench is about sixteen 10 us runs,
+# and three 26 us runs at half the step from the off plates' charges.
+LENGTH = {TRIMMED: 320, MISMATCH: 160, HEADS: 160, LOOP: 100, "overlap": 56, "range": 28, "trip": 20,
           "osc": 12, "cmp_delay": 6, "bias_op": 2, "loop": 1}
 
 
@@ -150,8 +152,9 @@ def runs(benches=BENCHES, pairings=None, crossings=None, mismatch=MISMATCH_PAIRI
 # Trimmed bench lines
 # ---------------------------------------------------------------------------
 
-def trimmed_line(found):
-    """Every figure of one trimmed bench on one line."""
+def trimmed_line(found, plates=1):
+    """Every figure of one trimmed bench on one line; plates is 1 where the
+    bench ran from the off plates' charges, 0 where it left them out."""
     figures = pairing_run.trimmed_figures(found)
     frequency = [value for name, value in found if name == "freq_mhz"]
     if len(frequency) != 1:
@@ -159,11 +162,15 @@ def trimmed_line(found):
     probes = "".join(f"{name}={value:.5f}, " for name, value in found if name.startswith("probe"))
     drift = ", ".join(f"{value:+.3f} at {temp:g} C" for temp, value in figures["drift_pct"].items())
     supply = ", ".join(f"{value:+.3f} at {vdd:g} V" for vdd, value in figures["supply_dev_pct"].items())
+    plate = [value for name, value in found if name == "plate_error_pct"]
+    if len(plate) != plates:
+        raise CrossingError(f"the trimmed bench printed plate_error_pct {len(plate)} times, expected {plates}")
+    plate_part = "".join(f"plate_error_pct={value:.4f}, " for value in plate)
     return (f"range {figures['coarse']} code {figures['code']}, {probes}"
             f"freq_mhz={frequency[0]:.5f}, "
             f"freq_error_pct={figures['freq_error_pct']:+.4f}, "
             f"half_step_pct={figures['half_step_pct']:.4f}, "
-            f"drift_pct {drift}, supply_dev_pct {supply}")
+            f"{plate_part}drift_pct {drift}, supply_dev_pct {supply}")
 
 
 def heads_line(variant, found):
@@ -225,14 +232,18 @@ def one(run):
     if run.bench == LOOP:
         return one_loop(run, folder)
     if run.bench in (TRIMMED, MISMATCH):
+        # the mismatch samples leave out the plates' charge runs, which more
+        # than double a trimmed bench; the plates settle at a level that
+        # rests on no matched pair
+        plates = run.bench == TRIMMED
         found = pairing_run.run_trimmed(run.process, run.passives, run.passives, run.vdd, run.temp,
-                                        folder, product_netlist(), seed=run.seed)
-        return trimmed_line(found)
+                                        folder, product_netlist(), seed=run.seed, plates=plates)
+        return trimmed_line(found, int(plates))
     if run.bench == HEADS:
         kit_text = kit_file(heads.KIT_RESISTORS).read_text()
         netlist, _, _ = heads.variant_netlist(product_netlist(), run.variant, kit_text)
         found = pairing_run.run_trimmed(run.process, run.passives, run.passives, run.vdd, run.temp,
-                                        folder, netlist)
+                                        folder, netlist, plates=False)
         return heads_line(run.variant, found)
     found = pairing_run.run(pairing_run.ROOT / "benches" / f"{run.bench}.sp", run.process, run.passives,
                             run.passives, run.vdd, run.temp, folder=folder, seed=run.seed)
@@ -322,22 +333,37 @@ def worst_of(line, pattern, what):
     return max(values, key=lambda item: abs(item[0]))
 
 
+PLATE = re.compile(r"plate_error_pct=(\d+\.\d+)(,|$)")
+
+
+def plate_of(line):
+    """The trimmed error with the off plates' charge of a trimmed line."""
+    match = PLATE.search(line)
+    if not match:
+        raise CrossingError(f"no plate_error_pct in '{line}'")
+    return float(match.group(1))
+
+
 def goal_lines(chosen, results):
     """One line for each goal that the finished runs bear on: the drift of
     the nominal die at every pairing within the drift goal, the drift and
-    supply of every mismatch sample within the specification's limits, and
-    the loop delay of every mismatch sample within its own rows."""
+    supply of every mismatch sample within the specification's limits, the
+    loop delay of every mismatch sample within its own rows, and the trimmed
+    error with the off plates' charge of the nominal die at every pairing
+    within the own row trim_plate_charge."""
     checks = {"drift of the nominal die within +-2.25 % (own goal)": [],
               "drift of every mismatch sample within +-3 %": [],
               "supply movement of every mismatch sample within +-1 %": [],
               "loop delay of every mismatch sample within +-1 ns over temperature": [],
-              "loop delay of every mismatch sample within +-0.5 ns over supply": []}
+              "loop delay of every mismatch sample within +-0.5 ns over supply": [],
+              "trimmed error with the plates' charge of the nominal die within 0.5 % (own row)": []}
     names = list(checks)
     for run, (line, problem) in zip(chosen, results):
         if problem:
             continue
         where = name_of(run)
         if run.bench == TRIMMED:
+            checks[names[5]].append((plate_of(line), PLATE_LIMIT, where))
             value, temp = worst_of(line, DRIFT, "drift")
             checks[names[0]].append((value, DRIFT_GOAL, f"{where}, {temp} C"))
         elif run.bench == MISMATCH:

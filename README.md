@@ -31,7 +31,7 @@ VREF --> vtoi --PB--+--> thresholds --VL, VH--> cmp_low, cmp_high --LOWN, HIGHN-
                           |                           |                              |
                         RAMP ------------------------+                           DN  v
                           |                                                     clkbuf --> CLK
-                        core (drawn) <--B0..B5, BC0, BC1, S0..S4-- switches <-- TRIM[5:0], COARSE[1:0], SPREAD[4:0]
+                        core (drawn) <--B0..B5, BC0, BC1, S0..S4-- switches <-- TRIM[5:0], COARSE[1:0], SPREAD[4:0], PB
 ```
 
 ## Results
@@ -50,63 +50,67 @@ pairings of tt, ss and ff with passives high and low, at 27 C and 1.8 V.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
-| Trimmed frequency error | within 0.5% | +0.12% | tt | met |
-| Range 0 code 0 above 4 MHz | at least 2% | 13.4% | ss_cold | met |
+| Trimmed frequency error | within 0.5% | +0.16% | tt | met |
+| Range 0 code 0 above 4 MHz | at least 2% | 13.3% | ss_cold | met |
 | Range 2 code 63 below 4 MHz | at least 2% | 12.7% | ff_hot | met |
-| Drift, -40 to 125 C | within 3% | -1.26% | tt, 125 C | met |
+| Drift, -40 to 125 C | within 3% | -1.24% | tt, 125 C | met |
 | Supply, 1.62 and 1.98 V | within 1% | -0.73% | ss_cold, 1.62 V | met |
 | Monotonic (model) | 1 | 1 | every corner | met |
 | Largest step (model) | at most 0.8% | 0.62% | ss_cold | met |
-| Supply current | at most 90 uA | 76.5 uA | tt | met |
+| Supply current | at most 90 uA | 77.3 uA | tt | met |
 | OTA loop phase margin | at least 55 deg | 65.7 deg | ff_hot | met |
-| Frequency at range 0 code 32 | 3.4 to 4.6 MHz | 4.483 MHz | tt | met |
+| Frequency at range 0 code 32 | 3.4 to 4.6 MHz | 4.485 MHz | tt | met |
 | Trim search done (co-simulation) | 1 | 1 | every corner | met |
-| Error at the searched code | within 12.5% | +6.56% | ss_cold | met |
+| Error at the searched code | within 12.5% | +3.04% | tt | met |
 | Start-up settling | at most 20 us | 8.7 us | ss_cold, 10 ns ramp | met |
-| Model against transistors | within 0.5% | -0.12% | ss_cold | met |
-| Range 0 code 0, 8 mismatch samples | at least 2% | 30.2% | tt | met |
+| Model against transistors | within 0.5% | -0.19% | ss_cold | met |
+| Range 0 code 0, 8 mismatch samples | at least 2% | 30.3% | tt | met |
 | Range 2 code 63, 8 mismatch samples | at least 2% | 32.8% | tt | met |
 | Logic bench, trim search (89 dies) and spread modulator | 0 failures | 0 | | met |
 | Reset test of weyro_ctrl | 0 unknown outputs | 0 | | met |
 | Flow: route violations | 0 | 0 | sky130hd | met |
 | Flow on weyro_ctrl: setup and hold slack | at least 0 | 77.02 ns, 0.160 ns | slow, fast | met |
-| Drift (stretch) | within 1% | -1.26% | tt, 125 C | missed |
-| Period jitter (stretch, estimate from .noise) | at most 100 ps | 337 ps | ss_cold, range 2 code 63 | missed |
+| Drift (stretch) | within 1% | -1.24% | tt, 125 C | missed |
+| Period jitter (stretch, estimate from .noise) | at most 100 ps | 336 ps | ss_cold, range 2 code 63 | missed |
 | Half the bracketing gap (own) | at most 0.5% | 0.27% | ss_cold | met |
-| Overlap of adjacent ranges (own) | at least 0 | 0.38% | ff_hot | met |
-| VL and VH at the trip (own) | within 1 mV | -0.42 mV | ff_hot | met |
+| Half the gap plus the clock's move between the off plates' charges (own) | at most 0.5% | 0.27% | ss_cold | met |
+| Overlap of adjacent ranges (own) | at least 0 | 0.40% | ff_hot | met |
+| VL and VH at the trip (own) | within 1 mV | -0.41 mV | ff_hot | met |
 | OTA output margin, 1.62 and 1.98 V (own) | at least 0.1 V | 0.16 V | ff_hot, 1.62 V | met |
 | Loop DC gain, 1.62 and 1.98 V (own) | at least 40 dB | 37.6 dB | ff_hot, 1.62 V | missed, out of reach |
 | cmp_high offset, -40 to 125 C (own) | within 1 mV | +0.38 mV | tt, 125 C | met |
-| Range 0 code 0 at the six pairings (own) | at least 2% | 6.49% | ff, passives high | met |
-| Range 2 code 63 at the six pairings (own) | at least 2% | 6.75% | ss, passives low | met |
+| Range 0 code 0 at the six pairings (own) | at least 2% | 6.66% | ff, passives high | met |
+| Range 2 code 63 at the six pairings (own) | at least 2% | 6.76% | ss, passives low | met |
 | Overlap at the six pairings (own) | at least 0 | 0.37% | ss, passives low, ranges 0 and 1 | met |
 | Locked-corner range less three sigmas (own goals) | at least 2% | 9.19% | ff_hot, range 2 code 63 | met |
-| Pairing range less three sigmas (own goals) | at least 2% | 3.17% | ff, passives high, range 0 code 0 | met |
+| Pairing range less three sigmas (own goals) | at least 2% | 3.29% | ss, passives low, range 2 code 63 | met |
 | Drift with the kit's, body's and commented heads (own, tt) | within 3% | -2.64% | commented heads, 125 C | met |
-| Loop delay over temperature (own, sf and fs pairings) | within 1 ns | +2.17 ns | sf, passives high, code 0, 125 C | missed |
+| Loop delay over temperature (own, sf and fs pairings) | within 1 ns | +1.93 ns | sf, passives high, code 0, 125 C | missed |
 | Loop delay over supply (own, sf and fs pairings) | within 0.5 ns | +1.07 ns | sf, passives low, code 63, 1.62 V | missed |
-| Spread depth, co-simulation (own) | 2.5 to 4% | 2.68% and 3.82% | ff_hot and ss_cold, range 0 code 0 | met |
-| Spread sweep mean, co-simulation (own) | within 0.1% | +0.008% | ff_hot, range 0 code 0 | met |
-| Spread depth (own, model) | 2.5 to 4% | 2.68% and 3.81% | ff_hot and ss_cold | met |
-| Peak reduction, triangular, fundamental (own, model) | at least 10 dB | 10.38 dB | ff_hot | met |
+| Spread depth, co-simulation (own) | 2.5 to 4% | 2.69% and 3.83% | ff_hot and ss_cold, range 0 code 0 | met |
+| Spread sweep mean, co-simulation (own) | within 0.1% | +0.056% | ff_hot, range 0 code 0 | met |
+| Spread depth (own, model) | 2.5 to 4% | 2.67% and 3.81% | ff_hot and ss_cold | met |
+| Peak reduction, triangular, fundamental (own, model) | at least 10 dB | 10.30 dB | ff_hot | met |
 | Peak reduction, pseudo-random, fundamental (stretch, model) | at least 10 dB | 6.86 dB | ss_cold | missed |
 | Peak reduction at the 25th harmonic, both profiles (stretch, model) | at least 10 dB | 14.06 dB | ss_cold, pseudo-random | met |
 
-The mismatch spread is 1.11% at range 0 code 0 and 1.16% at range 2 code 63
+The mismatch spread is 1.10% at range 0 code 0 and 1.16% at range 2 code 63
 (sigma over mean of 30 samples at tt), and the goals charge three of these
 sigmas against the worst margins. The run ends SIGNOFF OPEN, with the loop DC
 gain row and the two loop-delay rows, each missed after three recorded
 attempts, as its open items. The run took 22 minutes of `.ci/run` on a clean
 clone with 8 cores. The
 drawn core passes DRC in KLayout's and Magic's rules, matches its schematic in
-LVS and is monotonic in capacitance over the three ranges and the spread
-codes at the three corners (`signoff run signoff/core.toml`). The five
+LVS and is monotonic in capacitance, the charge of a driven ramp over the
+oscillator's swing, over the three ranges and the spread codes at the three
+corners (`signoff run signoff/core.toml`). The five
 planted faults (two in circuits, one in the layout, one in the trim search
 and one in the spread modulator) are each caught by their rows.
 Rows that are not met are listed with their reasons in `signoff/pending`,
 which CI prints. The runs at the corner crossings, the ten pairings and the
-mismatch samples are recorded in `doc/crossings.rst`.
+mismatch samples are recorded in `doc/crossings.rst`, from the circuit before
+the off switches' gate level of design note 51; `make crossings` has not run
+since.
 
 ## Use
 
