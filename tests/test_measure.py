@@ -361,3 +361,23 @@ def test_plates_moved_is_the_largest_change_either_way(before, after):
 def test_plates_moved_refuses_unequal_or_bad_records(before, after):
     with pytest.raises(MeasureError):
         measure.plates_moved(before, after)
+
+
+# ---------------------------------------------------------------------------
+# Values printed in a log
+# ---------------------------------------------------------------------------
+
+def test_log_values_read_the_named_lines_only():
+    log = "x: a = 1.5\nnoise\nx: b = -2E-03\ny: a = 9\nx: c = 4\n"
+    assert measure.log_values(log, "x:", ["a", "b"]) == {"a": 1.5, "b": -2e-3}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("x: a = 1\n", "lacks b"),
+    ("x: a = 1\nx: b = 2\nx: a = 3\n", "twice"),
+    ("x: a = 1\nx: b = 2.0.1\n", "not a number"),
+    ("x: a = 1\nx: b = nan\n", "not finite"),
+])
+def test_log_values_refuse_missing_twice_garbled_or_infinite(log, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.log_values(log, "x:", ["a", "b"])

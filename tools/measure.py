@@ -2,6 +2,7 @@
 # measure.py                 waveform measurements for the weyro benches
 # ---------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -62,6 +63,26 @@ def read_wrdata(path, count=None):
         raise MeasureError(f"{path}: time does not increase at row {step}")
 
     return time, [table[:, column] for column in range(1, width, 2)]
+
+
+def log_values(log, prefix, names):
+    """NAME = VALUE lines behind prefix in an ngspice log, {name: value} for
+    each of names, each printed exactly once and finite."""
+    found = {}
+    for match in re.finditer(rf"^{re.escape(prefix)}\s+(\w+)\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE):
+        name, text = match.groups()
+        if name in found:
+            raise MeasureError(f"{prefix} {name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{prefix} {name} = {text!r} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise MeasureError(f"{prefix} {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{prefix} lacks {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 # ---------------------------------------------------------------------------

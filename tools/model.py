@@ -85,21 +85,10 @@ def spread_pins(vdd, level):
 
 def parse_values(log, prefix, names):
     """NAME = VALUE lines behind prefix, each expected name exactly once."""
-    values = {}
-    for match in re.finditer(rf"^{re.escape(prefix)}\s+(\w+)\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE):
-        name, text = match.groups()
-        if name in values:
-            raise BenchError(f"{prefix} {name} printed twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BenchError(f"{prefix} {name} = {text!r} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise BenchError(f"{prefix} {name} is not finite")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{prefix} lacks {', '.join(missing)}")
-    return values
+    try:
+        return measure.log_values(log, prefix, names)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 class BlockRuns:

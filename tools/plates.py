@@ -16,8 +16,6 @@
 # read after the start-up time of the startup row, so a charge that lives
 # longer than the start-up moves the figure.
 
-import re
-
 import measure
 
 PLATES = ("b0", "b1", "b2", "b3", "b4", "b5", "bc0", "bc1", "s0", "s1", "s2", "s3", "s4")
@@ -40,19 +38,10 @@ class PlateError(Exception):
 
 def values(log, prefix, names):
     """NAME = VALUE lines behind prefix in an ngspice log, each name once."""
-    found = {}
-    for match in re.finditer(rf"^{re.escape(prefix)}\s+(\w+)\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE):
-        name, text = match.groups()
-        if name in found:
-            raise PlateError(f"{prefix} {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise PlateError(f"{prefix} {name} = {text!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlateError(f"{prefix} lacks {', '.join(missing)}")
-    return {name: found[name] for name in names}
+    try:
+        return measure.log_values(log, prefix, names)
+    except measure.MeasureError as error:
+        raise PlateError(str(error)) from None
 
 
 def pins(vdd, coarse, code, spread=16):
