@@ -14,12 +14,15 @@
 + B0 B1 B2 B3 B4 B5 BC0 BC1 S0 S1 S2 S3 S4
 
 * off-gate level, a replica of the wide switches in weak inversion
-* 0.5 uA (IB/17) into 360 um gives 0.45 to 0.65 nA a unit (0.42 um) in the
-* wide switches at every corner from -40 to 125 C. The channels' current in
-* the turns of the ramp shortens the period: by about 0.2% at this density
-* and 0.4% at three times it, which settles within 5 us instead of 15 us.
-* The replica's current sets VGK's impedance, about 70 kOhm, against the
-* gate charge that each switch returns when it turns off.
+* 0.5 uA (IB/17) into 360 um gives 0.43 to 0.66 nA a unit (0.42 um) in the
+* wide switches at every corner from -40 to 125 C. The narrow switches of
+* bits 0 to 2 of both banks sit at another threshold and carry 0.01 nA (ss,
+* -40 C) to 1.3 nA (ff, 125 C) a unit, so their small plates settle slowly
+* when slow and cold. The channels' current in the turns of the ramp
+* shortens the period: by about 0.2% at this density and 0.4% at three times
+* it, which settles within 5 us instead of 15 us. The replica's current sets
+* VGK's impedance, about 70 kOhm, against the gate charge that each switch
+* returns when it turns off.
 xgk_ref  VGK PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.26 l=10 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xgk_rep  VGK VGK VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 1 pF, so that the gate charge of a switch turning off, up to 60 fC,

@@ -831,4 +831,5 @@ trim_plate_charge 0.197% at tt (+0.066%, +0.067%, +0.067%, half gap 0.196%),
 0.274% at ss_cold (-0.177%, -0.176%, -0.177%, half gap 0.274%) and 0.147% at
 ff_hot (-0.152%, -0.153%, -0.152%, half gap 0.147%), the spread sweep means
 +0.024% to +0.056%, and model agreement -0.19% to +0.10% (trimmed, spread
-and model benches of ``signoff run``, extracted core).
+and model benches of ``signoff run``, extracted core). That run took 52
+minutes, up from 27, against CI's aim of 30.
