@@ -13,8 +13,9 @@ weyro is a hard macro for sky130A that clocks the switching converter of a
 power-management chip. After production trim it runs at 4.000 MHz within
 0.5% at 27 C and 1.8 V at every process corner. At the trimmed code it holds
 that frequency within 1.3% over -40 to 125 C and within 0.8% over 1.62 to
-1.98 V, at the locked corners and at the six pairings of process and
-passives.
+1.98 V, at the locked corners, and at the ten pairings of process and
+passives on the circuit before the gate level of section 5.5 (corner
+crossings document).
 
 Equal mirrored currents charge and discharge a timing capacitor between a
 low threshold VL and a high threshold VH, so the period is close to
@@ -34,7 +35,9 @@ timing plates, a 6-bit binary bank of 2.40 um units (13.0 fF at typical), two
 coarse capacitors, BC0 and BC1, of 62 units each, and a 5-bit spread bank of
 31 units. Every bank bit, each coarse capacitor and every spread bit has an
 nfet_01v8 switch to VSS of 0.42 um a unit, whose gate is fed through a
-res_high_po resistor. The coarse capacitors select one of three overlapping
+res_high_po resistor, at VDD when on and, when off, at a replica's level just
+below threshold that holds the off unit's plate (section 5.5). The coarse
+capacitors select one of three overlapping
 trim ranges, and TRIM[5:0] selects the code within it. A separate digital
 block, ``weyro_ctrl``, finds the range and code in production by counting
 oscillator cycles against the tester's 1 MHz clock (``trim_search``), and in
@@ -261,9 +264,9 @@ are in section 5.2.
 =========== ==================== ==================== ==========
 Corner      Overlap 0 to 1       Overlap 1 to 2       Worst
 =========== ==================== ==================== ==========
-tt          see 5.2              see 5.2              0.43%
-ss_cold     see 5.2              see 5.2              0.46%
-ff_hot      see 5.2              see 5.2              0.38%
+tt          see 5.2              see 5.2              0.42%
+ss_cold     see 5.2              see 5.2              0.45%
+ff_hot      see 5.2              see 5.2              0.40%
 =========== ==================== ==================== ==========
 
 The largest step between neighbouring codes of any range is 0.62% (model,
@@ -286,12 +289,12 @@ high and ff with passives low.
 ============ ================ ================= ================ ================
 Pairing      Range 0 code 0   Range 2 code 63   Overlap 0 to 1   Overlap 1 to 2
 ============ ================ ================= ================ ================
-tt, high     4.399 MHz, 10.0% 2.064 MHz, 48.4%  0.48%            0.46%
-tt, low      6.724 MHz, 68.1% 3.612 MHz, 9.7%   0.38%            0.42%
-ss, high     4.536 MHz, 13.4% 2.134 MHz, 46.7%  0.46%            0.46%
-ss, low      6.921 MHz, 73.0% 3.730 MHz, 6.8%   0.37%            0.43%
-ff, high     4.260 MHz, 6.5%  1.996 MHz, 50.1%  0.48%            0.46%
-ff, low      6.518 MHz, 63.0% 3.493 MHz, 12.7%  0.39%            0.44%
+tt, high     4.402 MHz, 10.0% 2.064 MHz, 48.4%  0.47%            0.46%
+tt, low      6.728 MHz, 68.2% 3.612 MHz, 9.7%   0.40%            0.42%
+ss, high     4.535 MHz, 13.4% 2.134 MHz, 46.7%  0.47%            0.45%
+ss, low      6.919 MHz, 73.0% 3.730 MHz, 6.8%   0.37%            0.41%
+ff, high     4.267 MHz, 6.7%  1.996 MHz, 50.1%  0.47%            0.46%
+ff, low      6.528 MHz, 63.2% 3.494 MHz, 12.7%  0.39%            0.44%
 ============ ================ ================= ================ ================
 
 The reach from range 0 code 0 to range 2 code 63 is 1 + N·s, where N = 187
@@ -302,18 +305,18 @@ gives the reach and the mean step s derived from the pairing figures above.
 ============ ======================== ========== ==========
 Pairing      Period, code 0 to 63     Reach      s
 ============ ======================== ========== ==========
-tt, high     227.3 to 484.4 ns        2.131      0.605%
-tt, low      148.7 to 276.9 ns        1.862      0.461%
-ss, high     220.4 to 468.6 ns        2.126      0.602%
-ss, low      144.5 to 268.1 ns        1.856      0.458%
-ff, high     234.8 to 501.0 ns        2.134      0.606%
-ff, low      153.4 to 286.3 ns        1.866      0.463%
+tt, high     227.2 to 484.4 ns        2.132      0.605%
+tt, low      148.6 to 276.9 ns        1.863      0.461%
+ss, high     220.5 to 468.6 ns        2.125      0.602%
+ss, low      144.5 to 268.1 ns        1.855      0.457%
+ff, high     234.4 to 500.9 ns        2.137      0.608%
+ff, low      153.2 to 286.2 ns        1.869      0.464%
 ============ ======================== ========== ==========
 
 The fastest code 0 is slowest at ff with passives high, where it still lies
-6.49% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
-low, where it lies 6.75% below. With three sigmas of mismatch charged, 3.17%
-and 3.28% remain (section 4.2). The sf and fs pairings lie inside these six
+6.66% above 4.000 MHz, and the slowest code 63 is fastest at ss with passives
+low, where it lies 6.76% below. With three sigmas of mismatch charged, 3.37%
+and 3.29% remain (section 4.2). The sf and fs pairings lie inside these six
 (corner crossings document). The plates of 9.64 um, the coarse capacitors of
 62 units and the ramp units of 9.55/10 set this balance (design notes,
 sections 43 and 46). The spread bank's centre units are in place in every
@@ -402,11 +405,13 @@ gate sits at VGK rather than at VSS: a replica of the wide switches (360 um,
 0.5 uA from PB) sets VGK just below threshold, so that every off switch
 carries about 0.5 nA for each unit of width. Its channel pulls the plate
 down over the top of the swing and conducts back at the bottom, and the
-plate settles where the two balance, about 80 mV below VSS at the bottom of
-the ramp at every corner and temperature, whatever the current. A plate
+plate settles where the two balance, 76 to 77 mV below VSS at the bottom of
+the ramp at the three corners at 27 C (trimmed bench), a level that rests
+on the channel's exponential law and the swing, not on the current. A plate
 leaves any charge that it holds, after a power-up or a switch-off, within
-about 15 us (the whole circuit from an operating point with RAMP at 0 V,
-tt, schematic core), so a code keeps one clock in the trim search and in
+about 15 us (the whole circuit from an operating point with RAMP at 0 V, tt,
+extracted core, with the replica at a third of its current and width, the
+same current a unit), so a code keeps one clock in the trim search and in
 use. The channels' exchange in the turns of the ramp
 raises the clock by about 0.2%, at trim and in use alike, and the model
 counts it (section 7).
@@ -661,7 +666,7 @@ not allow that (design notes, section 27).
 The oscillator starts from a supply ramp without any reset or initial
 condition. Figure 3 shows the frequency period by period at tt for both supply
 ramps. After the 10 ns ramp it settles within 1% of its final period 4.6 us
-after the supply at tt, 8.7 us at ss_cold and 3.0 us at ff_hot. After the
+after the supply at tt, 8.7 us at ss_cold and 3.2 us at ff_hot. After the
 100 us ramp it is settled when the supply reaches its final value at every
 corner (0 us).
 

@@ -98,8 +98,8 @@ The mismatch spread is 1.10% at range 0 code 0 and 1.16% at range 2 code 63
 (sigma over mean of 30 samples at tt), and the goals charge three of these
 sigmas against the worst margins. The run ends SIGNOFF OPEN, with the loop DC
 gain row and the two loop-delay rows, each missed after three recorded
-attempts, as its open items. The run took 52 minutes of `.ci/run` on a clean
-clone with 8 cores, against the aim of 30 and up from 27: the trimmed bench's
+attempts, as its open items. The last two runs took 52 and 45 minutes of
+`.ci/run` on a clean clone with 8 cores, against the aim of 30 and up from 27: the trimmed bench's
 runs from the off plates' charges, the core's bank bench on a driven ramp
 and the spread bench's longer record came in this change, and the share of
 each was not measured. The
