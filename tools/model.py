@@ -17,6 +17,7 @@ import measure
 import period_model
 import plates
 import spectrum
+from plates import range_pins, spread_pins, trim_pins
 from netlist import NetlistError, kit_cells
 from trimmed import Bench, BenchError, environment, run_ngspice
 
@@ -68,19 +69,6 @@ def wire_loads(top):
     names = {"vss": "0", "vdd": "vdd"}
     return [f"{name} {names.get(a.lower(), a.lower())} {names.get(b.lower(), b.lower())} {value}"
             for name, a, b, value in loads]
-
-
-def range_pins(vdd, coarse):
-    """alter lines of model_bank.inc's range pins (a low input sets a pin)."""
-    return [f"alter vtinc{index} dc = {vdd * (coarse <= index):g}" for index in range(period_model.RANGES - 1)]
-
-
-def trim_pins(vdd, code):
-    return [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}" for bit in range(period_model.BITS)]
-
-
-def spread_pins(vdd, level):
-    return [f"alter vtsp{bit} dc = {vdd * (1 - ((level >> bit) & 1)):g}" for bit in range(period_model.SPREAD)]
 
 
 def parse_values(log, prefix, names):

@@ -17,6 +17,7 @@
 # longer than the start-up moves the figure.
 
 import measure
+import period_model
 
 PLATES = ("b0", "b1", "b2", "b3", "b4", "b5", "bc0", "bc1", "s0", "s1", "s2", "s3", "s4")
 CHARGES = ("power_up", "switch_off", "settled")
@@ -44,22 +45,33 @@ def values(log, prefix, names):
         raise PlateError(str(error)) from None
 
 
+def range_pins(vdd, coarse):
+    """alter lines of model_bank.inc's range pins (a low input sets a pin)."""
+    return [f"alter vtinc{index} dc = {vdd * (coarse <= index):g}" for index in range(period_model.RANGES - 1)]
+
+
+def trim_pins(vdd, code):
+    return [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}" for bit in range(period_model.BITS)]
+
+
+def spread_pins(vdd, level):
+    return [f"alter vtsp{bit} dc = {vdd * (1 - ((level >> bit) & 1)):g}" for bit in range(period_model.SPREAD)]
+
+
 def pins(vdd, coarse, code, spread=16):
-    """alter lines of model_bank.inc's pin sources (a low input sets a pin)."""
-    lines = [f"alter vtinc{index} dc = {vdd * (coarse <= index):g}" for index in range(2)]
-    lines += [f"alter vtin{bit} dc = {vdd * (1 - ((code >> bit) & 1)):g}" for bit in range(6)]
-    lines += [f"alter vtsp{bit} dc = {vdd * (1 - ((spread >> bit) & 1)):g}" for bit in range(5)]
-    return lines
+    """alter lines of every pin source of model_bank.inc at one range, code
+    and spread code."""
+    return range_pins(vdd, coarse) + trim_pins(vdd, code) + spread_pins(vdd, spread)
 
 
 def settle(run, vdd, coarse, code, vl, vh, model_bank, spread=16):
     """Plate voltages at the bottom of the ramp, {plate: V}, once no plate
     moves by more than SETTLED_V over a whole run of the core and switches
     alone (model_bank.inc) at one code and spread code, RAMP driven between
-    vl and vh at 4 MHz, and the number of runs. Each run starts where the last one ended, the first from
-    the operating point at the bottom of the ramp. run(name, title, body)
-    runs a deck body after the header, netlist and kit cells and returns its
-    log."""
+    vl and vh at 4 MHz, and the number of runs. Each run starts where the
+    last one ended, the first from the operating point at the bottom of the
+    ramp. run(name, title, body) runs a deck body after the header, netlist
+    and kit cells and returns its log."""
     span = RUN_PERIODS * PERIOD
     last = None
     for index in range(MOST_RUNS):
